@@ -1,0 +1,62 @@
+override export PDK := ihp-sg13g2
+PYTHON ?= python3
+CELLS := pixel col_sink test_switch level_shifter divider trim_bank vco_bias vi_stage vco phase_latch
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+SIGNOFF := signoff/pamvcocolumn.toml
+
+.PHONY: all deps netlist rtl stat logic-tb column test clean
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem
+build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(abspath $(@D)) -N $(@F) $< >$(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+clean:
+	rm -rf build
+
+# conversion control
+RTL := rtl/clock_gate.sv rtl/phase_decoder.sv rtl/ring_counter.sv rtl/column_ctrl.sv
+
+rtl: build/rtl/column_ctrl.vvp
+
+build/rtl/column_ctrl.vvp: $(RTL) rtl/column_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s column_ctrl_cosim -o $@ $^
+
+build/rtl/tb_column_ctrl.vvp: $(RTL) verif/tb_column_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s tb_column_ctrl -o $@ $^
+
+# the testbench exits 0 either way, so its closing line decides
+logic-tb: build/rtl/tb_column_ctrl.vvp
+	vvp -n $< >build/rtl/tb_column_ctrl.log
+	@tail -1 build/rtl/tb_column_ctrl.log
+	@tail -1 build/rtl/tb_column_ctrl.log | grep -q ' 0 failed$$'
+
+# abc hangs with a long TMPDIR
+stat: $(RTL) flow/stat.tcl
+	@mkdir -p build/stat
+	TMPDIR=/tmp yosys -q -c flow/stat.tcl >build/stat/yosys.log
+	@cat build/stat/column_ctrl.txt
+
+# Debian's packages and the Python package with its test tools
+deps:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch coreutils gawk >/dev/null
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'
+
+# the whole column at typical: dark, mid-scale and near-full-scale pixels
+column: netlist rtl
+	signoff sim $(SIGNOFF) column --corner tt --at swing=0,0.25,0.475 | grep -E 'swing|code|not a sign-off'
+
+# sign-off, the project's tests, and what is still open
+test: netlist rtl stat logic-tb
+	@status=0; \
+	signoff run $(SIGNOFF) || status=1; \
+	$(PYTHON) -m pytest -q || status=1; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status

@@ -1,0 +1,45 @@
+* one pixel row: its code, the column swing, the reset residue on vg and the supply power
+.control
+shell 'date +%s.%N > start_time'
+save v(vdd) v(vddpix) v(vtest) v(col) v(drst) v(half) v(xcol.vg) v(xcol.vbias) i(vtester) i(vvdd) i(vvddpix) i(irefcol) i(irefvco)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+tran 100p 3.36u 0 100p
+
+* code after the reset window, row start at cycle 0 = 310 ns
+meas tran c0 find v(code0) at=3.35u
+meas tran c1 find v(code1) at=3.35u
+meas tran c2 find v(code2) at=3.35u
+meas tran c3 find v(code3) at=3.35u
+meas tran c4 find v(code4) at=3.35u
+meas tran c5 find v(code5) at=3.35u
+meas tran c6 find v(code6) at=3.35u
+meas tran c7 find v(code7) at=3.35u
+meas tran c8 find v(code8) at=3.35u
+meas tran c9 find v(code9) at=3.35u
+let half_rail = v(half)[0]
+let code = (c0 gt half_rail) + 2*(c1 gt half_rail) + 4*(c2 gt half_rail) + 8*(c3 gt half_rail)
+let code = code + 16*(c4 gt half_rail) + 32*(c5 gt half_rail) + 64*(c6 gt half_rail) + 128*(c7 gt half_rail)
+let code = code + 256*(c8 gt half_rail) + 512*(c9 gt half_rail)
+
+* column swing from the averages over both windows, less 35 ns of settling at their start
+meas tran col_signal avg v(col) from=645n to=1805n
+meas tran col_reset avg v(col) from=2125n to=3285n
+let swing_mv = (col_reset - col_signal)*1e3
+let code_error_lsb = code - 8 - 2.0*swing_mv
+
+* reset level of vg at the moment drst falls, before the switch opens
+meas tran drst_fall when v(drst)=v(half) fall=1
+meas tran vg_at_drst find v(xcol.vg) when v(drst)=v(half) fall=1
+meas tran vbias_at_drst find v(xcol.vbias) when v(drst)=v(half) fall=1
+let vg_reset_residue_mv = (vg_at_drst - vbias_at_drst)*1e3
+
+* both supplies over the row, references included
+let vdd_level = v(vdd)[0]
+let vddpix_level = v(vddpix)[0]
+meas tran core_current avg i(vvdd) from=310n to=3310n
+meas tran pixel_current avg i(vvddpix) from=310n to=3310n
+let core_uw = -core_current*vdd_level*1e6
+let pixel_uw = -pixel_current*vddpix_level*1e6
+let total_uw = core_uw + pixel_uw
+print code swing_mv code_error_lsb vg_reset_residue_mv core_uw pixel_uw total_uw
+.endc

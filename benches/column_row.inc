@@ -1,0 +1,103 @@
+* one row of the whole column: logic co-simulated, pixel, row driver and photodiode from the bench
+
+.param swing=0.25 code=25 testmode=0 iref_vco=0.5u iref_col=2u
+.param vtest_low=1.0 vtest_high=1.25
+.param tclk=20n trow={tclk*15.5} tedge=100p
+.param cpd=10f t_on=100n t_off=260n
+* the photodiode level falls by iph (t_off - t_on) / C, and the column by about 0.84 of that; the pd node
+* carries about 4 fF of device capacitance beside the diode
+.param iph={swing/0.84*(cpd+4f)/(t_off-t_on)}
+.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
+
+* supplies of the column; the bench's drivers have their own
+vvdd vdd 0 {vdd}
+vvddpix vddpix 0 {vddpix}
+vdrv vdd_drv 0 {vdd}
+vdrvpix vddpix_drv 0 {vddpix}
+vhalf half 0 {vdd/2}
+
+* row clock and row start through a driver's impedance
+vclk clk_src 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+rclk clk_src clk_in 1k
+xclk1 clk_b clk_in vdd_drv 0 sg13g2_inv_1
+xclk2 clk clk_b vdd_drv 0 sg13g2_inv_1
+vstart start_src 0 pwl(0 0 {trow-15n} 0 {trow-15n+tedge} {vdd} {trow+5n} {vdd} {trow+5n+tedge} 0)
+rstart start_src row_start 1k
+cstart row_start 0 5f
+vreset reset_src 0 pwl(0 0 40n 0 {40n+tedge} {vdd})
+rreset reset_src rst_n 1k
+creset rst_n 0 5f
+
+* static settings: test mode and trim register, loaded once before the row
+vmode mode_src 0 {vdd*testmode}
+rmode mode_src test_mode 1k
+cmode test_mode 0 5f
+vload load_src 0 pwl(0 0 100n 0 {100n+tedge} {vdd} 140n {vdd} {140n+tedge} 0)
+rload load_src trim_load 1k
+cload trim_load 0 5f
+vt0 trim_in0 0 {vdd*b0}
+vt1 trim_in1 0 {vdd*b1}
+vt2 trim_in2 0 {vdd*b2}
+vt3 trim_in3 0 {vdd*b3}
+vt4 trim_in4 0 {vdd*b4}
+vt5 trim_in5 0 {vdd*b5}
+
+* conversion control
+xlogic clk rst_n row_start ring_clk_logic ph0_logic ph1_logic ph2_logic ph3_logic ph4_logic test_mode trim_load
++ trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
++ psel_b prst_b drst_b strobe_b vco_en_b sink_en_b test_en_b
++ trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b
++ valid code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 column_logic
+.include $ROOT/spice/logic.spice
+
+* the logic's output drivers, restoring the polarity
+xdrst drst drst_b vdd_drv 0 sg13g2_inv_1
+xstrobe strobe strobe_b vdd_drv 0 sg13g2_inv_1
+xvcoen vco_en vco_en_b vdd_drv 0 sg13g2_inv_1
+xsinken sink_en sink_en_b vdd_drv 0 sg13g2_inv_1
+xtesten test_en test_en_b vdd_drv 0 sg13g2_inv_1
+xtrim0 trim0 trim0_b vdd_drv 0 sg13g2_inv_1
+xtrim1 trim1 trim1_b vdd_drv 0 sg13g2_inv_1
+xtrim2 trim2 trim2_b vdd_drv 0 sg13g2_inv_1
+xtrim3 trim3 trim3_b vdd_drv 0 sg13g2_inv_1
+xtrim4 trim4 trim4_b vdd_drv 0 sg13g2_inv_1
+xtrim5 trim5 trim5_b vdd_drv 0 sg13g2_inv_1
+xpsel psel psel_b vdd_drv 0 sg13g2_inv_1
+xprst prst prst_b vdd_drv 0 sg13g2_inv_1
+
+* the logic's input buffers load the ring outputs and the phase latch
+xringbuf1 ring_clk_n ring_clk vdd_drv 0 sg13g2_inv_1
+xringbuf2 ring_clk_logic ring_clk_n vdd_drv 0 sg13g2_inv_1
+xph0buf1 ph0_n ph0 vdd_drv 0 sg13g2_inv_1
+xph0buf2 ph0_logic ph0_n vdd_drv 0 sg13g2_inv_1
+xph1buf1 ph1_n ph1 vdd_drv 0 sg13g2_inv_1
+xph1buf2 ph1_logic ph1_n vdd_drv 0 sg13g2_inv_1
+xph2buf1 ph2_n ph2 vdd_drv 0 sg13g2_inv_1
+xph2buf2 ph2_logic ph2_n vdd_drv 0 sg13g2_inv_1
+xph3buf1 ph3_n ph3 vdd_drv 0 sg13g2_inv_1
+xph3buf2 ph3_logic ph3_n vdd_drv 0 sg13g2_inv_1
+xph4buf1 ph4_n ph4 vdd_drv 0 sg13g2_inv_1
+xph4buf2 ph4_logic ph4_n vdd_drv 0 sg13g2_inv_1
+
+* row driver; the shutter pulse resets the photodiode before its exposure, as an earlier row would
+vshutter shutter 0 pwl(0 0 20n 0 {20n+tedge} {vdd} 80n {vdd} {80n+tedge} 0)
+xshutter prst_row prst shutter vdd_drv 0 sg13g2_or2_1
+xrow psel prst_row sel rst vdd_drv vddpix_drv 0 row_driver
+.include $ROOT/spice/row_driver.spice
+
+* pixel's photodiode, exposed between the shutter and the row
+xpd pd 0 photodiode cpd={cpd} iph={iph} t_on={t_on} t_off={t_off}
+.include $ROOT/spice/photodiode.spice
+
+* references and tester
+irefcol vddpix iref_col {iref_col}
+irefvco vdd iref_vco {iref_vco}
+vtester vtest_src 0 pwl(0 {vtest_low} {trow+75.5*tclk} {vtest_low} {trow+75.5*tclk+tedge} {vtest_high})
+rtester vtest_src vtest 1k
+
+xcol pd rst sel col vtest iref_col sink_en test_en drst trim0 trim1 trim2 trim3 trim4 trim5
++ iref_vco vco_en strobe ring0 ring1 ring2 ring3 ring4 ring_clk ph0 ph1 ph2 ph3 ph4 vdd vddpix 0 column
+.include $ROOT/spice/column.spice
+

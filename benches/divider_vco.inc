@@ -1,0 +1,56 @@
+* divider, trim bank, replica bias, VCO and phase latch, driven as the column drives them
+
+.param code=25 iref=0.5u base=0.95
+.param treset=150n settle=40n dwell=140n
+.param step={settle+dwell}
+.param lv0=0 lv1=0.106 lv2=0.394 lv3=0.5 lv4=0.5 lv5=0.5 lv6=0.5 lv7=0.5 lv8=0.5 lv9=0.5 lv10=0.5
+.param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
+.param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
+.param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
+
+vvdd vdd 0 {vdd}
+vvddpix vddpix 0 {vddpix}
+vhalf half 0 {vdd/2}
+
+* column levels above the reset level: slot k starts at treset + k step and holds lv<k> above base
+vcol col_src 0 pwl(0 {base} {treset-1n} {base} {treset} {base+lv0}
++ {treset+1*step} {base+lv0} {treset+1*step+1n} {base+lv1} {treset+2*step} {base+lv1} {treset+2*step+1n} {base+lv2}
++ {treset+3*step} {base+lv2} {treset+3*step+1n} {base+lv3} {treset+4*step} {base+lv3} {treset+4*step+1n} {base+lv4}
++ {treset+5*step} {base+lv4} {treset+5*step+1n} {base+lv5} {treset+6*step} {base+lv5} {treset+6*step+1n} {base+lv6}
++ {treset+7*step} {base+lv6} {treset+7*step+1n} {base+lv7} {treset+8*step} {base+lv7} {treset+8*step+1n} {base+lv8}
++ {treset+9*step} {base+lv8} {treset+9*step+1n} {base+lv9} {treset+10*step} {base+lv9} {treset+10*step+1n} {base+lv10})
+
+* pixel source follower's output impedance (about 1/gm at 8 uA) and a share of the column wire
+rcol col_src col 4k
+ccol col 0 0.5p
+
+* divider reset released once the column sits at the low level
+vdrst drst_n 0 pwl(0 0 {treset-50n} 0 {treset-49.9n} {vdd})
+xdrst drst drst_n vdd 0 sg13g2_inv_1
+
+* trim code from static register bits
+vt0 t0_n 0 {vdd*(1-b0)}
+vt1 t1_n 0 {vdd*(1-b1)}
+vt2 t2_n 0 {vdd*(1-b2)}
+vt3 t3_n 0 {vdd*(1-b3)}
+vt4 t4_n 0 {vdd*(1-b4)}
+vt5 t5_n 0 {vdd*(1-b5)}
+xt0 trim0 t0_n vdd 0 sg13g2_inv_1
+xt1 trim1 t1_n vdd 0 sg13g2_inv_1
+xt2 trim2 t2_n vdd 0 sg13g2_inv_1
+xt3 trim3 t3_n vdd 0 sg13g2_inv_1
+xt4 trim4 t4_n vdd 0 sg13g2_inv_1
+xt5 trim5 t5_n vdd 0 sg13g2_inv_1
+
+* ring enabled by a real edge, latch idle as the ring's load
+ven en_n 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+xen en en_n vdd 0 sg13g2_inv_1
+vstrobe strobe_n 0 {vdd}
+xstrobe strobe strobe_n vdd 0 sg13g2_inv_1
+
+iref vdd iref_vco {iref}
+xdiv col vg vbias drst vdd vddpix 0 divider
+xbank col vg trim0 trim1 trim2 trim3 trim4 trim5 vdd vddpix 0 trim_bank
+xbias iref_vco vbias vbp vdd 0 vco_bias
+xvco vg vbp en ring0 ring1 ring2 ring3 ring4 ring_clk vdd 0 vco
+xlatch ring0 ring1 ring2 ring3 ring4 strobe ph0 ph1 ph2 ph3 ph4 vdd 0 phase_latch

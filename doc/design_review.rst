@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan of the column was reviewed before any design work by reading the requirements, the plan and the locked limits, with nothing simulated. A second reading of the plan added five cases (S1 to S5). This table keeps every finding, its fix and the test or run that covers it today. Where the covering run does not exist yet, the entry says so and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In test mode the column sink's 8 uA flowed through the test switch, whose on resistance rises with the level, so the column moved about 450 mV for a 500 mV step and the trim read the gain 10 to 16% low.
+     - high
+     - ``col_sink`` has an enable and is off in test mode, so the test switch carries only charging current.
+     - The ``column`` deck runs a second row in test mode and prints the sink current (``test_sink_na``) and the column step against the ``vtest`` step (``test_step_ratio``). Row ``convert`` needs the production trim, which is not built yet.
+   * - R2
+     - Two ring-rate counters, a 100 MHz row counter and free-running holding registers came to 188 uW or more for the column, against 160 uW.
+     - high
+     - 50 MHz row clock, at most four flip-flops at the ring rate, ``ring_clk`` gated to the windows, clock-gated holding registers.
+     - CI prints a Yosys ``stat`` of the conversion control with the flip-flops on each clock (``make stat``). Row ``logic_power`` waits for the OpenROAD flow, which is not built yet.
+   * - R3
+     - An open-loop V-to-I stage with I R_s capped at 0.2 V carried only half of the gate swing and bowed the tuning curve by 7 to 19 LSB.
+     - high
+     - The input transistor sits in a flipped-voltage-follower loop that holds its current, so the degeneration carries nearly all of the gate swing.
+     - Rows ``inl`` and ``vi_stability`` (benches ``tuning`` and ``vi_loop``) at every corner.
+   * - R4
+     - With C_u/C_in = 0.95% and the nominal design at code 32 the bank reached only -18.4% to +30.4%, and the code 0 to 1 step reached 1.005% at the fast corner.
+     - high
+     - C_u/C_in = 0.90% and the nominal design at code 25.
+     - Rows ``trim_coverage``, ``gain_error`` (bench ``trim``) and ``trim_step`` at every corner.
+   * - R5
+     - Test levels in descending order took ``vg`` below its reset level, off the tuning curve.
+     - medium
+     - The hardware order is fixed, lower level first, and ``make trim`` sorts its two levels.
+     - The ``column`` deck's test-mode row drives the lower level first. The ``make trim`` tests are not built yet.
+   * - R6
+     - A trim chord through the ends of the swing misses a parabolic bow at mid-scale by 1.5 times the INL.
+     - medium
+     - The trim's two levels sit at 21% and 79% of the swing, where the chord equals the least-squares slope of a parabolic bow.
+     - Benches ``trim`` and ``trim_step`` take their gain between 0.106 V and 0.394 V.
+   * - R7
+     - The reset of ``vg`` left a residue of 3.5 to 4.6 mV at the slow cold corner, which scaled with the column's fall.
+     - medium
+     - The replica bias runs at 1:2 (at most 20 kOhm).
+     - The ``column`` deck prints ``vg_reset_residue_mv``, ``v(vg) - v(vbias)`` when ``drst`` falls. Rows ``model_agreement`` and ``convert`` at ss_cold wait for the model and the production trim.
+   * - S1
+     - A rail-to-rail starved ring runs at about I/(5 C vdd), so 1.08 V with rppd low compounds to about 1.28 times the typical gain, beyond the bank's range, while the locked corners pair low supply with high resistance and cancel.
+     - high
+     - Still open. The ring's swing is to be made independent of vdd (a regulated ring rail), and the project's own configuration is to get trim-coverage rows at rppd low with 1.08 V and at rppd high with 1.32 V.
+     - Not covered yet; listed in ``signoff/pending``.
+   * - S2
+     - No check times the strobe against ``ring_clk`` at the counter, which arrives about 1 ns later through buffer, clock gate and tree, so a strobe just after a ring edge can slip 10 codes.
+     - high
+     - The capture is chosen by the latched phase with margin for a delay difference, and the Icarus testbench delays ``ring_clk`` against the phase. Timing of the routed netlist at slow and fast waits for the flow.
+     - ``verif/tb_column_ctrl.sv`` (run by ``make logic-tb``, not a sign-off row). The logic bench and the flow are not built yet.
+   * - S3
+     - The mid-scale budget took half the INL and 2.3 LSB of trim residual, while the error at mid-scale from a bow is 1.5 times the INL and the trim step alone leaves up to 4.5 LSB, about 11 LSB against 8.
+     - high
+     - Budget 1.5 times the INL and the full trim step, aim the trimmed gain at -0.3% to +0.6%, and hold the bow's INL below 2 LSB.
+     - Not covered yet; row ``convert`` needs the production trim, which is not built yet.
+   * - S4
+     - Two single test rows give the slope to 0.24% rms, so a few percent of columns would be recorded as trimmed above +1%.
+     - medium
+     - Average enough rows for each level (64 gives 0.03%) and measure the gain again at the chosen code before recording it.
+     - Not covered yet; ``make trim`` and its tests are not built yet.
+   * - S5
+     - INL taken at the nominal code passes where the trimmed code, with a larger gate swing, would miss.
+     - medium
+     - ``tuning`` finds the corner's own trim code by the method of ``trim`` and takes the INL there, and takes vco_fmax in a separate run at code 63.
+     - Bench ``tuning``.

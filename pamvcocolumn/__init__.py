@@ -1,0 +1,1 @@
+"""Measurements, trim and model of the pamvcocolumn column readout."""

@@ -1,0 +1,400 @@
+`timescale 1ns / 1ps
+
+module tb_column_ctrl;
+
+    localparam real CLK_PERIOD   = 20.0;
+    localparam real WINDOW_TIME  = 60 * CLK_PERIOD;
+    localparam real LATCH_DELAY  = 2.0;
+    localparam real EDGE_WINDOW  = 0.002;
+    localparam int  CODE_MAX     = 1023;
+    localparam int  TOTAL_MAX    = 8191;
+    localparam int  PEDESTAL     = 8;
+
+    // stimulus and design
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        row_start = 1'b0;
+    logic        test_mode = 1'b0;
+    logic        trim_load = 1'b0;
+    logic [5:0]  trim_in = '0;
+    logic [4:0]  ring = 5'b01010;
+    logic        ring_clk = 1'b0;
+    logic [4:0]  ph = '0;
+
+    logic        psel, prst, drst, strobe, vco_en, sink_en, test_en, valid;
+    logic [5:0]  trim;
+    logic [9:0]  code;
+    logic signed [13:0] diff;
+
+    column_ctrl dut (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .row_start(row_start),
+        .ring_clk (ring_clk),
+        .ph       (ph),
+        .test_mode(test_mode),
+        .trim_load(trim_load),
+        .trim_in  (trim_in),
+        .psel     (psel),
+        .prst     (prst),
+        .drst     (drst),
+        .strobe   (strobe),
+        .vco_en   (vco_en),
+        .sink_en  (sink_en),
+        .test_en  (test_en),
+        .trim     (trim),
+        .valid    (valid),
+        .code     (code),
+        .diff     (diff)
+    );
+
+    logic [4:0] decoder_input = '0;
+    logic [3:0] decoder_output;
+
+    phase_decoder decoder (
+        .ph   (decoder_input),
+        .phase(decoder_output)
+    );
+
+    int passed = 0;
+    int failed = 0;
+    int seed = 1;
+
+    task automatic check(input bit condition, input string what);
+        if (condition)
+            passed++;
+        else begin
+            failed++;
+            if (failed <= 20)
+                $display("FAIL %t: %s", $realtime, what);
+        end
+    endtask
+
+    always #(CLK_PERIOD / 2) clk = ~clk;
+
+    // ring states as the latch sees them, ring k + 1 the inverse of ring k
+    function automatic logic [4:0] ring_state(input int phase);
+        logic [4:0] thermometer;
+        thermometer = phase < 5 ? 5'b11111 >> (4 - phase) : 5'b11111 << (phase - 4);
+        return thermometer ^ 5'b01010;
+    endfunction
+
+    // reference decode, nearest state and the middle one of a tie
+    function automatic int reference_phase(input logic [4:0] value);
+        int best_distance = 6;
+        int first = -1;
+        int second = -1;
+        int ties = 0;
+        for (int p = 0; p < 10; p++) begin
+            int distance = $countones(value ^ ring_state(p));
+            if (distance < best_distance) begin
+                best_distance = distance;
+                first = p;
+                ties = 0;
+            end else if (distance == best_distance) begin
+                second = p;
+                ties++;
+            end
+        end
+        if (ties > 1)
+            return -1;
+        if (ties == 0)
+            return first;
+        if (second - first == 2)
+            return first + 1;
+        if (first == 0 && second == 8)
+            return 9;
+        if (first == 1 && second == 9)
+            return 0;
+        return -1;
+    endfunction
+
+    // behavioural ring
+    // The ring runs at a set period from a set origin, and is moved to a new
+    // origin and period only while the design's ring gates are closed.
+    real     ring_origin = 0.0;
+    real     ring_period = 7.0;
+    longint  ring_index = 0;
+    real     move_time;
+    real     move_origin;
+    real     move_period;
+    bit      move_pending = 1'b0;
+    real     clock_delay = 0.5;
+    real     strobe_delay = 0.0;
+
+    initial begin
+        real next_time;
+        forever begin
+            next_time = ring_origin + (ring_index + 1) * ring_period / 10.0;
+            if (move_pending && move_time <= next_time) begin
+                #(move_time - $realtime);
+                ring_origin  = move_origin;
+                ring_period  = move_period;
+                ring_index   = $rtoi($floor(($realtime - ring_origin) * 10.0 / ring_period));
+                move_pending = 1'b0;
+            end else begin
+                #(next_time - $realtime);
+                ring_index++;
+            end
+            ring = ring_state(int'(ring_index % 10));
+        end
+    end
+
+    always @(ring[0])
+        ring_clk <= #(clock_delay) ring[0];
+
+    // behavioural phase latch
+    // A strobe within EDGE_WINDOW of a ring edge resolves either way. A bubble
+    // can be asked for, on the node that changes two states after the true one.
+    longint  latched_index;
+    bit      bubble_next = 1'b0;
+    longint  sampled_index[$];
+
+    always @(posedge strobe) begin
+        real     position;
+        longint  index;
+        logic [4:0] value;
+        int      decoded;
+        #(strobe_delay);
+        position = ($realtime - ring_origin) * 10.0 / ring_period;
+        index = $rtoi($floor(position));
+        if (position - index < EDGE_WINDOW * 10.0 / ring_period && ($random(seed) & 1))
+            index--;
+        else if (index + 1 - position < EDGE_WINDOW * 10.0 / ring_period && ($random(seed) & 1))
+            index++;
+        value = ring_state(int'(index % 10));
+        if (bubble_next) begin
+            value ^= ring_state(int'((index + 1) % 10)) ^ ring_state(int'((index + 2) % 10));
+            bubble_next = 1'b0;
+        end
+        decoded = reference_phase(value);
+        index += ((decoded - int'(index % 10) + 15) % 10) - 5;
+        sampled_index.push_back(index);
+        #(LATCH_DELAY - strobe_delay);
+        ph = value;
+    end
+
+    // expected results, one entry a row
+    int expected_code[$];
+    int expected_diff[$];
+
+    function automatic int window_total(input longint start_index, input longint stop_index,
+                                        input bit saturated);
+        longint total = stop_index - start_index;
+        if (saturated || total > TOTAL_MAX)
+            return TOTAL_MAX;
+        if (total < 0)
+            return 0;
+        return int'(total);
+    endfunction
+
+    // row sequence check
+    int row_cycle = 1000;
+    int previous_cycle = 1000;
+    bit row_test = 1'b0;
+
+    always @(posedge clk) begin
+        if (row_start) begin
+            previous_cycle = row_cycle + 1;
+            row_cycle = 0;
+            row_test = test_mode;
+        end else begin
+            row_cycle++;
+            previous_cycle++;
+        end
+        #1;
+        if (rst_n && row_cycle < 1000) begin
+            bit active;
+            bit tail;
+            active = row_cycle < 150;
+            tail = previous_cycle >= 150 && previous_cycle <= 151;
+            check(psel === (active && !row_test), $sformatf("psel at cycle %0d", row_cycle));
+            check(drst === (active && row_cycle < 14), $sformatf("drst at cycle %0d", row_cycle));
+            check(prst === (active && !row_test && row_cycle >= 76 && row_cycle < 84),
+                  $sformatf("prst at cycle %0d", row_cycle));
+            check(strobe === (row_cycle == 15 || row_cycle == 16 || row_cycle == 75
+                              || row_cycle == 76 || row_cycle == 89 || row_cycle == 90
+                              || row_cycle == 149 || row_cycle == 150 || previous_cycle == 150),
+                  $sformatf("strobe at cycle %0d", row_cycle));
+            check(vco_en === (row_cycle <= 150 || tail), $sformatf("vco_en at cycle %0d", row_cycle));
+            check(sink_en === !row_test && test_en === row_test, "sink_en and test_en");
+            check(valid === (row_cycle == 151 || previous_cycle == 151),
+                  $sformatf("valid at cycle %0d", row_cycle));
+        end
+    end
+
+    // result check
+    always @(posedge clk)
+        if (valid) begin
+            #1;
+            if (expected_code.size() == 0)
+                check(1'b0, "valid without a row");
+            else begin
+                int want_code;
+                int want_diff;
+                want_code = expected_code.pop_front();
+                want_diff = expected_diff.pop_front();
+                check(code === want_code && diff === want_diff,
+                      $sformatf("code %0d diff %0d, expected %0d and %0d (period %.4f ns, delay %.2f ns)",
+                                code, diff, want_code, want_diff, ring_period, clock_delay));
+            end
+        end
+
+    // one row with given window periods and strobe positions in tenths
+    real row_time;
+
+    task automatic move_ring(input real sample_time, input real position, input real period,
+                             input real when);
+        move_origin  = sample_time - position * period / 10.0;
+        move_period  = period;
+        move_time    = when;
+        move_pending = 1'b1;
+    endtask
+
+    task automatic run_row(input int cycles_signal, input real start_signal, input real stop_signal,
+                           input int cycles_reset, input real start_reset, input real stop_reset,
+                           input bit bubble);
+        real period_signal = WINDOW_TIME / (cycles_signal + (stop_signal - start_signal) / 10.0);
+        real period_reset  = WINDOW_TIME / (cycles_reset + (stop_reset - start_reset) / 10.0);
+        longint index[4];
+        int     total_signal;
+        int     total_reset;
+        bit     saturated_signal;
+        bit     saturated_reset;
+
+        @(negedge clk);
+        row_start = 1'b1;
+        @(posedge clk);
+        row_time = $realtime;
+        #1;
+        row_start = 1'b0;
+
+        move_ring(row_time + 15 * CLK_PERIOD + strobe_delay, start_signal, period_signal,
+                  row_time + 5 * CLK_PERIOD + 3.0);
+        repeat (40) @(posedge clk);
+        move_ring(row_time + 89 * CLK_PERIOD + strobe_delay, start_reset, period_reset,
+                  row_time + 81 * CLK_PERIOD + 3.0);
+        if (bubble)
+            bubble_next = 1'b1;
+        repeat (109) @(posedge clk);
+
+        // the counter saturates above 1020 ring cycles from its gate
+        saturated_signal = (62 * CLK_PERIOD) / period_signal > 1019.0;
+        saturated_reset  = (62 * CLK_PERIOD) / period_reset > 1019.0;
+        if (sampled_index.size() < 3)
+            $fatal(1, "phase latch missed a strobe");
+        for (int i = 0; i < 3; i++)
+            index[i] = sampled_index.pop_front();
+        @(posedge clk);
+        #(LATCH_DELAY + 1);
+        index[3] = sampled_index.pop_front();
+        total_signal = window_total(index[0], index[1], saturated_signal);
+        total_reset  = window_total(index[2], index[3], saturated_reset);
+        expected_diff.push_back(total_reset - total_signal);
+        expected_code.push_back(total_reset - total_signal + PEDESTAL < 0 ? 0
+                                : total_reset - total_signal + PEDESTAL > CODE_MAX ? CODE_MAX
+                                : total_reset - total_signal + PEDESTAL);
+    endtask
+
+    // strobe positions: each phase at its middle, on its first edge and
+    // 0.02 of a phase either side of that edge
+    real positions[40];
+    real frequencies[5] = '{100.0, 150.0, 237.0, 350.0, 500.0};
+    real delays[3] = '{0.1, 0.5, 1.0};
+    int  steps[8] = '{0, 1, 5, 20, 50, 101, 110, -3};
+
+    initial begin
+        int row;
+
+        row = 0;
+        for (int p = 0; p < 10; p++) begin
+            positions[4 * p]     = p + 0.5;
+            positions[4 * p + 1] = p;
+            positions[4 * p + 2] = p + 0.02;
+            positions[4 * p + 3] = p + 0.98;
+        end
+
+        $timeformat(-9, 3, " ns", 0);
+
+        // reset
+        #(3 * CLK_PERIOD + 1.3);
+        check((^{psel, prst, drst, strobe, vco_en, sink_en, test_en, trim, valid, code, diff}) !== 1'bx,
+              "outputs known in reset");
+        rst_n = 1'b1;
+        repeat (3) @(posedge clk);
+        #1;
+        check((^{psel, prst, drst, strobe, vco_en, sink_en, test_en, trim, valid, code, diff}) !== 1'bx,
+              "outputs known after reset");
+        check(trim == 6'd25 && code == PEDESTAL && !psel && !vco_en && sink_en && !test_en,
+              "values after reset");
+
+        // trim register
+        @(negedge clk);
+        trim_in = 6'd42;
+        trim_load = 1'b1;
+        @(negedge clk);
+        trim_load = 1'b0;
+        trim_in = 6'd7;
+        @(negedge clk);
+        check(trim == 6'd42, "trim loaded");
+
+        // ten phases, their edges, frequencies and delays up to 0.45 of a ring cycle
+        foreach (frequencies[f])
+            for (int d = 0; d < 4; d++) begin
+                clock_delay = d < 3 ? delays[d] : 450.0 / frequencies[f];
+                if (clock_delay > 450.0 / frequencies[f])
+                    continue;
+                for (int r = 0; r < 20; r++) begin
+                    int cycles;
+                    cycles = $rtoi(WINDOW_TIME * frequencies[f] / 1000.0);
+                    // near the limit the reset window runs slower, so the delay stays in range
+                    run_row(cycles, positions[(r * 2) % 40], positions[(r * 7 + 3) % 40],
+                            d < 3 ? cycles + steps[r % 8] : cycles - steps[r % 8] / 4,
+                            positions[(r * 13 + 5) % 40],
+                            positions[(r * 2 + 1) % 40], r % 5 == 4);
+                    row++;
+                end
+            end
+
+        // strobe path delay to the latch
+        strobe_delay = 0.3;
+        clock_delay = 0.6;
+        for (int r = 0; r < 40; r++) begin
+            run_row(180, positions[r], positions[(r + 17) % 40], 210, positions[(r + 9) % 40],
+                    positions[(r + 31) % 40], 1'b0);
+            row++;
+        end
+        strobe_delay = 0.0;
+
+        // counter saturation in either window
+        clock_delay = 0.1;
+        run_row(1240, 2.5, 7.5, 200, 3.5, 1.5, 1'b0);
+        run_row(200, 2.5, 7.5, 1240, 3.5, 1.5, 1'b0);
+
+        // test mode, then normal again
+        test_mode = 1'b1;
+        run_row(150, 0.5, 0.5, 170, 0.5, 0.5, 1'b0);
+        test_mode = 1'b0;
+        run_row(150, 0.5, 0.5, 170, 0.5, 0.5, 1'b0);
+
+        // last row alone, then idle
+        repeat (160) @(posedge clk);
+        check(expected_code.size() == 0, "every row gave one result");
+
+        // phase decoder, every code
+        for (int value = 0; value < 32; value++) begin
+            int want;
+            want = reference_phase(5'(value));
+            decoder_input = 5'(value);
+            #1;
+            if (want >= 0)
+                check(decoder_output == want, $sformatf("decode %05b to %0d, not %0d",
+                                                        value, want, decoder_output));
+        end
+
+        $display("%0d rows", row + 4);
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish(0);
+    end
+
+endmodule
