@@ -7,7 +7,7 @@
 * test mode: sink off, pixel lines low, tester drives the lower level first
 alterparam testmode = 1
 reset
-tran 100p 3.36u 0 100p
+tran 50p 3.36u 0 50p
 meas tran test_signal avg v(col) from=645n to=1805n
 meas tran test_reset avg v(col) from=2125n to=3285n
 meas tran vtest_low_level avg v(vtest) from=645n to=1805n

@@ -1,12 +1,16 @@
 * one row of the whole column: logic co-simulated, pixel, row driver and photodiode from the bench
 
+* ngspice drops the truncation tolerance to 1 with XSPICE devices present, which tripled the time points;
+* the 50 ps step limit holds the ring's frequency within 0.02% of a 10 ps reference
+.option method=trap reltol=1e-3 xtrtol=7
+
 .param swing=0.25 code=25 testmode=0 iref_vco=0.5u iref_col=2u
 .param vtest_low=1.0 vtest_high=1.25
 .param tclk=20n trow={tclk*15.5} tedge=100p
-.param cpd=10f t_on=100n t_off=260n
-* the photodiode level falls by iph (t_off - t_on) / C, and the column by about 0.84 of that; the pd node
-* carries about 4 fF of device capacitance beside the diode
-.param iph={swing/0.84*(cpd+4f)/(t_off-t_on)}
+.param cpd=10f t_on=190n t_off=290n
+* the column falls by about iph (t_off - t_on) / 12.3 fF: the 10 fF diode with the pixel's own devices,
+* over the follower's gain, as a mid-scale row at tt gave it; every bench measures the swing it gets
+.param iph={swing*12.3f/(t_off-t_on)}
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
 .param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
@@ -81,8 +85,10 @@ xph3buf2 ph3_logic ph3_n vdd_drv 0 sg13g2_inv_1
 xph4buf1 ph4_n ph4 vdd_drv 0 sg13g2_inv_1
 xph4buf2 ph4_logic ph4_n vdd_drv 0 sg13g2_inv_1
 
-* row driver; the shutter pulse resets the photodiode before its exposure, as an earlier row would
-vshutter shutter 0 pwl(0 0 20n 0 {20n+tedge} {vdd} 80n {vdd} {80n+tedge} 0)
+* row driver; the shutter pulse resets the photodiode before its exposure, as an earlier row would.
+* The reset is soft, so the photodiode starts from a fixed dark level and the shutter lasts as long as the
+* row's own reset, which makes the reset level of the row follow the same history.
+vshutter shutter 0 pwl(0 0 20n 0 {20n+tedge} {vdd} 180n {vdd} {180n+tedge} 0)
 xshutter prst_row prst shutter vdd_drv 0 sg13g2_or2_1
 xrow psel prst_row sel rst vdd_drv vddpix_drv 0 row_driver
 .include $ROOT/spice/row_driver.spice
@@ -90,6 +96,7 @@ xrow psel prst_row sel rst vdd_drv vddpix_drv 0 row_driver
 * pixel's photodiode, exposed between the shutter and the row
 xpd pd 0 photodiode cpd={cpd} iph={iph} t_on={t_on} t_off={t_off}
 .include $ROOT/spice/photodiode.spice
+.ic v(pd)={vddpix-1.3}
 
 * references and tester
 irefcol vddpix iref_col {iref_col}

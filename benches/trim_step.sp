@@ -19,11 +19,11 @@ while k lt count
   alterparam lv0 = 0.106
   alterparam lv1 = 0.394
   reset
-  tran 50p 0.51u 0 50p
-  meas tran s0 when v(ring_clk)=v(half) rise=1 td=190n
-  meas tran e0 when v(ring_clk)=v(half) rise=11 td=190n
-  meas tran s1 when v(ring_clk)=v(half) rise=1 td=370n
-  meas tran e1 when v(ring_clk)=v(half) rise=11 td=370n
+  tran 50p 0.69u 0 50p
+  meas tran s0 when v(ring_clk)=v(half) rise=1 td=250n
+  meas tran e0 when v(ring_clk)=v(half) rise=11 td=250n to=420n
+  meas tran s1 when v(ring_clk)=v(half) rise=1 td=520n
+  meas tran e1 when v(ring_clk)=v(half) rise=11 td=520n to=690n
   let g = (cycles/(e1 - s1) - cycles/(e0 - s0))/lsb/((0.394 - 0.106)*1e3)
   echo "$&now $&g" >> trim_gains.txt
   setplot const

@@ -46,3 +46,27 @@ A row of the whole column took more than 13 minutes. ngspice cuts the truncation
 Bench state across transients
 -----------------------------
 The trim search kept its gains in vectors made by ``let``, which belong to the plot that is current. After the next transient they could no longer be indexed. The search keeps its state in the constants plot (``setplot const``) and carries each result across as a variable.
+
+Reference mirror of the replica bias
+------------------------------------
+The reference mirror in ``vco_bias`` had 0.29 V across its diode and 0.70 V across its copy, both 1/2 um. Drain-induced barrier lowering made the copy carry 21% more than the reference, which raised the reset-level current and the bias power. The mirror devices are now 1/16 um and the loop-bias devices 1/8 um, which leaves a 2% copy error.
+
+Loop-bias noise in the V-to-I stage
+-----------------------------------
+The noise of the loop's bias device and of the ``vbp`` line reaches the output multiplied by 1 + 1/(gm1 R_s), about 2.6, because the input device runs at only 0.5 uA. With short devices the read noise came to 640 uV at 85 C. The loop bias and the ``vbp`` generator now use long devices with a low gm per current, and the feedback and output mirrors have four times the gate area, which brought the read noise to 381 uV at tt.
+
+Long starvers in the ring
+-------------------------
+Starvers of 2/2 um or 4/1 um put so much capacitance on their drain nodes that its charge dumped onto the stage output when the switch opened. The ring then ran two to three times faster with an INL of 20 to 50 LSB. The starvers keep L = 1 um, and the mirror's area comes from parallel units.
+
+Ring curvature balanced at one corner
+-------------------------------------
+The charge on the starvers' drain nodes bends the tuning curve upward, and switch-limited edges bend it downward. Sizing the switches and the first buffer at tt gave an INL of 1.5 LSB there, but 11 LSB at both ss_cold and ff_hot, where the balance moves the other way. This failure is open: the ring has to be sized at all three corners together.
+
+Soft reset of the pixel in the column bench
+-------------------------------------------
+The pixel resets softly, so the reset level depends on where the photodiode started. With a floating photodiode at the start of the bench, the column swing of a mid-scale row moved by 90 mV between integration settings, and with the photodiode held in reset from the first time point the row's own reset fell short and the swing shrank to 19 mV. The photodiode now starts at a fixed dark level and the shutter pulse lasts as long as the row's own reset, so both resets follow the same history.
+
+Ring frequency against the integration settings
+-----------------------------------------------
+Gear integration at ``reltol=1e-3`` with 100 ps steps read the ring 0.5% slow against a 10 ps reference, and a whole-column row read 10 codes apart between gear at 100 ps and trapezoidal integration at 50 ps. The divider and VCO benches and the column benches use the same trapezoidal setting, so the block runs that predict a column's code and the column itself agree in method.

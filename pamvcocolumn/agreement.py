@@ -6,6 +6,7 @@ production trim does; the Python model replaces it once it covers the tuning-cur
 
 import os
 import sys
+import time
 from pathlib import Path
 
 from . import measure, spicerun
@@ -14,11 +15,11 @@ from .measure import MeasurementError
 PEDESTAL = 8
 GAIN_RUN = """.control
 shell 'date +%s.%N > start_time'
-tran 50p 0.51u 0 50p
-meas tran s0 when v(ring_clk)=v(half) rise=1 td=190n
-meas tran e0 when v(ring_clk)=v(half) rise=11 td=190n
-meas tran s1 when v(ring_clk)=v(half) rise=1 td=370n
-meas tran e1 when v(ring_clk)=v(half) rise=11 td=370n
+tran 50p 0.69u 0 50p
+meas tran s0 when v(ring_clk)=v(half) rise=1 td=250n
+meas tran e0 when v(ring_clk)=v(half) rise=11 td=250n to=420n
+meas tran s1 when v(ring_clk)=v(half) rise=1 td=520n
+meas tran e1 when v(ring_clk)=v(half) rise=11 td=520n to=690n
 let low_hz = 10/(e0 - s0)
 let high_hz = 10/(e1 - s1)
 print low_hz high_hz
@@ -31,6 +32,7 @@ def predicted_code(gain, swing_mv):
 
 
 def main():
+    started = time.monotonic()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     swing = os.environ.get("SIGNOFF_SWING")
     if swing is None:
@@ -49,7 +51,6 @@ def main():
     row = spicerun.deck("agreement: one row of the column", [
         root / "benches" / "column_row.inc",
         f".param swing={float(swing)} code={code}",
-        ".option reltol=1e-3 xtrtol=7",
         root / "benches" / "column_row.ctl"], folder)
     column = spicerun.run("column", row, folder, ["code", "swing_mv"])
 
@@ -58,6 +59,7 @@ def main():
     print(f"column_code = {column['code']:.0f}")
     print(f"column_swing_mv = {column['swing_mv']:.6g}")
     print(f"error_lsb = {error:.6g}")
+    print(f"runtime_s = {time.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":

@@ -12,14 +12,14 @@ C {ipin.sym} -400 -40 0 0 {name=p4 lab=feedback}
 C {opin.sym} -400 0 0 0 {name=p5 lab=iout}
 C {iopin.sym} -400 40 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 80 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mb l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=Mb l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 20 -170 0 0 {name=l9 sig_type=std_logic lab=drive}
 C {lab_pin.sym} -20 -200 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -230 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -200 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {0.5 uA loop bias, long L for output resistance} 30 -260 0 0 0.2 0.2 {}
+T {0.5 uA loop bias, long L for low gm per current and little noise} 30 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=Men l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.17p ad=0.17p ps=1.68u pd=1.68u}
@@ -36,23 +36,23 @@ C {lab_pin.sym} -20 0 0 0 {name=l22 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 20 30 0 0 {name=l23 sig_type=std_logic lab=source}
 C {lab_pin.sym} 20 0 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {weak inversion at 0.5 uA, 0.24 V gate-source} 30 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=Mf l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=Mf l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=5.44p ad=5.44p ps=33.36u pd=33.36u}
 C {lab_pin.sym} 320 130 0 0 {name=l27 sig_type=std_logic lab=source}
 C {lab_pin.sym} 280 100 0 0 {name=l28 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 320 70 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 100 0 0 {name=l30 sig_type=std_logic lab=vdd}
-T {feedback device, up to 10 uA at 0.45 V source-gate} 330 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=Mo l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {feedback device, up to 10 uA, large area against flicker noise} 330 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=Mo l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=10.88p ad=10.88p ps=66.72u pd=66.72u}
 C {lab_pin.sym} 620 130 0 0 {name=l33 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 580 100 0 0 {name=l34 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 620 70 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 100 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {1:1 copy of the feedback current} 630 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=Rs w=0.5u l=81.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {twice the feedback current, for less mirror noise against the signal} 630 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=Rs w=0.5u l=74u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l39 sig_type=std_logic lab=source}
 C {lab_pin.sym} 0 330 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {42 kOhm, 0.2 V at the 4.9 uA reset current} 30 240 0 0 0.2 0.2 {}
+T {37 kOhm, sets the gain with the ring's hertz per ampere} 30 240 0 0 0.2 0.2 {}

@@ -1,0 +1,63 @@
+# pamvcocolumn
+
+pamvcocolumn is the column readout hard macro of a rolling-shutter machine-vision image sensor in IHP SG13G2. A 3T pixel drives the column line, and a current-starved ring VCO converts the column voltage to a count in each of two 1.2 us windows of a 3 us row. The conversion control subtracts the two counts (digital CDS), so the 10-bit code is the difference between the pixel's reset and signal levels at 2.0 codes/mV over a 0.5 V swing.
+
+The pixel's source follower drives the VCO's source-degenerated input transistor through a cap_cmim divider. The divider's internal node `vg` is reset to a replica bias once per row, while the column holds the signal level, so the small gate swing (about 0.15 V) keeps the tuning curve linear. Each row runs divider reset, signal window, pixel reset, then reset window. The divider's kT/C noise and charge injection are frozen on `vg` for the whole row and cancel in the difference of the two counts.
+
+```
+ photodiode -> pixel (3T, hv) -> col --+-- test_switch <- vtest
+  (bench)      ^ rst  ^ sel            +-- col_sink (hv cascode, off in test mode) <- iref_col
+               |      |                +-- divider + trim_bank (cap_cmim, hv switches) -> vg
+          row_driver (bench)                                    ^ drst        ^ trim[5:0]
+               ^                 vco_bias (replica) <- iref_vco -> vbias, the reset level of vg
+               |                 vco: vg -> vi_stage (FVF loop, rppd) -> 5-stage starved ring -> ring[4:0], ring_clk
+               |                 phase_latch: ring[4:0] sampled on strobe -> ph[4:0]
+   column_ctrl (SystemVerilog, d_cosim in the benches): clk, row_start, ring_clk, ph[4:0] -> code[9:0], valid
+```
+
+## Results
+
+Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, no layout yet) in ngspice at the typical corner (tt, 1.2 V, 3.3 V pixel supply, 27 C), unless its row says otherwise. Each names the `signoff sim` bench that made it. Nothing here comes from an extracted layout or from the Python model, which is not built yet. The open items are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Fresh machine
+
+The main job converts dark, mid-scale and near-full-scale pixels with the whole column at typical, each in its own one-row transient with the conversion control co-simulated, and prints their codes and column swings:
+
+```
+make deps column
+```
+
+The tests build everything from source, run `signoff run` on `signoff/pamvcocolumn.toml`, the project's pytest and the Icarus testbench of the conversion control, print a Yosys count of the flip-flops on each clock, and print `signoff/pending`:
+
+```
+make deps test
+```
+
+`make deps` installs Debian's `make` and `patch` and the Python package with pytest. `.ci/run` runs the same two steps.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
+| ngspice 45 with XSPICE and `d_cosim` (Icarus `ivlng`) | every bench |
+| Icarus Verilog 13 | the conversion control in co-simulation and its testbench |
+| xschem | netlists of the leaf cells |
+| Yosys with `read_slang` | flip-flop count of the conversion control |
+| Python 3 with NumPy and pytest | measurements, post-processing of benches, the `agreement` bench |
+| IHP SG13G2 open PDK under `$PDK_ROOT` | device models, standard cells |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells: `pixel`, `col_sink`, `test_switch`, `level_shifter`, `divider`, `trim_bank`, `vco_bias`, `vi_stage`, `vco`, `phase_latch` |
+| `spice/` | `column.spice` (the column), `logic.spice` (co-simulation wrapper), bench-side `photodiode.spice` and `row_driver.spice` |
+| `benches/` | ngspice decks of the sign-off benches and their shared fixtures |
+| `rtl/`, `verif/` | conversion control and its Icarus testbench |
+| `flow/` | Yosys script of the flip-flop count |
+| `pamvcocolumn/` | Python measurements and the `agreement` bench |
+| `signoff/` | configuration, the copy of the locked limits, `pending` |
+| `doc/` | design review table and design failures |
