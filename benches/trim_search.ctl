@@ -38,12 +38,12 @@ while runs lt 10
   end
   let runs = runs + 1
 
-  if passing - failing eq 1
-    let chosen = passing
-    break
-  end
   if failing eq 63
     let chosen = 63
+    break
+  end
+  if passing - failing eq 1
+    let chosen = passing
     break
   end
   if passing eq 0
@@ -80,6 +80,9 @@ end
 
 * span over the whole swing at the chosen code
 .control
+if chosen lt 0
+  echo "error: the trim search did not settle within ten runs"
+end
 alterparam code = $&chosen
 alterparam lv0 = 0
 alterparam lv1 = 0.5

@@ -51,12 +51,12 @@ The plan of the column was reviewed before any design work by reading the requir
      - A rail-to-rail starved ring runs at about I/(5 C vdd), so 1.08 V with rppd low compounds to about 1.28 times the typical gain, beyond the bank's range, while the locked corners pair low supply with high resistance and cancel.
      - high
      - Still open. The ring's swing is to be made independent of vdd (a regulated ring rail), and the project's own configuration is to get trim-coverage rows at rppd low with 1.08 V and at rppd high with 1.32 V.
-     - Not covered yet; listed in ``signoff/pending``.
+     - The ``trim`` deck was run once by hand on the schematic with tt transistors at 27 C. At 1.08 V with rppd and MIM at bcs the gains at codes 0 and 63 were 1.842 and 2.768 codes/mV (coverage 7.9%), and at 1.32 V with both at wcs 1.352 and 2.127 (coverage 6.3%, span 82.95 MHz against 83.0), against 1.659 and 2.565 (17.0%) at tt. The crossings move the gain by +11% and -18% and use most of the bank's reach before the process moves it, and ss_cold is already out of reach. No configuration row covers the crossings yet; listed in ``signoff/pending``.
    * - S2
      - No check times the strobe against ``ring_clk`` at the counter, which arrives about 1 ns later through buffer, clock gate and tree, so a strobe just after a ring edge can slip 10 codes.
      - high
      - The capture is chosen by the latched phase with margin for a delay difference, and the Icarus testbench delays ``ring_clk`` against the phase. Timing of the routed netlist at slow and fast waits for the flow.
-     - ``verif/tb_column_ctrl.sv`` (run by ``make logic-tb``, not a sign-off row). The logic bench and the flow are not built yet.
+     - ``verif/tb_column_ctrl.sv`` in CI (``make logic-tb``, not a sign-off row) with ring-clock delays of 0.1 to 1.0 ns and 0.45 of a ring cycle against the phase latch. The capture is exact for a delay difference up to half a ring cycle, 1.43 ns at 350 MHz. The logic bench on the routed netlist and the flow's timing of the two paths are not built yet.
    * - S3
      - The mid-scale budget took half the INL and 2.3 LSB of trim residual, while the error at mid-scale from a bow is 1.5 times the INL and the trim step alone leaves up to 4.5 LSB, about 11 LSB against 8.
      - high
@@ -70,5 +70,5 @@ The plan of the column was reviewed before any design work by reading the requir
    * - S5
      - INL taken at the nominal code passes where the trimmed code, with a larger gate swing, would miss.
      - medium
-     - ``tuning`` finds the corner's own trim code by the method of ``trim`` and takes the INL there, and takes vco_fmax in a separate run at code 63.
-     - Bench ``tuning``.
+     - ``tuning`` measures the gains at codes 0 and 63 as ``trim`` does, interpolates the corner's own trim code and takes the INL there. vco_fmax comes from a separate transient at code 63 and the top of the swing. The interpolated code can lie one above the code that ``trim`` settles on after its single steps.
+     - Bench ``tuning`` (rows ``inl`` and ``vco_fmax``).

@@ -19,7 +19,25 @@ The pixel's source follower drives the VCO's source-degenerated input transistor
 
 Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, no layout yet) in ngspice at the typical corner (tt, 1.2 V, 3.3 V pixel supply, 27 C), unless its row says otherwise. Each names the `signoff sim` bench that made it. Nothing here comes from an extracted layout or from the Python model, which is not built yet. The open items are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| Row of the specification | Limit | Figure | Bench, corner |
+|---|---|---|---|
+| convert_typical: mid-scale code against 2.0 codes/mV x column swing, code 25 | +-25 LSB | +0.08 LSB (code 551 for a 271.5 mV swing) | `column`, tt |
+| gain_error: gain after the trim search | +-1% | +0.29% (code 24) at tt, +0.06% (code 43) at ff_hot; about -6.5% at ss_cold, out of the bank's reach | `trim`, each corner |
+| gain_mismatch: 20 fixed-seed mismatch samples | +-1% | +0.06% to +0.76% | `trim`, tt |
+| trim_coverage | >= 0% | 17.0% at tt, 14.0% at ff_hot, about -6.5% at ss_cold | `trim`, each corner |
+| trim_step | <= 1% | 0.89% at tt, 0.83% at ss_cold, 0.94% at ff_hot | `trim_step`, each corner |
+| vco_span at the trimmed code | >= 83 MHz | 83.06 MHz at tt, 83.07 MHz at ff_hot, short at ss_cold | `trim`, each corner |
+| inl at the corner's own trim code | <= 5 LSB (stretch 2) | 2.11 LSB at tt, 11.1 at ss_cold, 11.5 at ff_hot | `tuning`, each corner |
+| vco_fmax at -20 C and 85 C | <= 500 MHz | 158 to 194 MHz | `tuning`, each corner |
+| vi_stability | >= 60 deg | 84.4 deg worst (ss_cold, top of the swing) | `vi_loop`, each corner |
+| vco_startup | <= 200 ns | 79 ns at tt, 76 ns at ss_cold, 75 ns at ff_hot | `vco_start`, each corner |
+| read_noise at 85 C, estimate from .noise without the ring's jitter | <= 500 uV (stretch 350) | 381 uV at tt, 403 at ss_cold, 359 at ff_hot | `noise`, each corner |
+| power_transistor, both supplies over one row | <= 160 uW | 98.8 uW (core 61.9, pixel supply 36.9) | `power`, tt |
+| model_agreement, straight-line stand-in for the model | +-4 LSB | -1.6, -5.4 and -6.3 LSB at tt; up to -20 LSB at ff_hot | `agreement`, each corner |
+
+Not run yet, because their parts are not built: `convert` (production trim), `logic_bench`, `logic_reset`, the flow's slack, routing and `logic_power`, and the goal `column_power_uw`. The reset residue of `vg` when `drst` falls is 0.47 mV at tt (`column`).
+
+A row of the column without light still shows about 80 mV of column swing at tt. The pixel's reset is soft, so the row's own reset continues the photodiode's slow approach where the shutter's reset left it, and the code follows that measured swing.
 
 ## Fresh machine
 
