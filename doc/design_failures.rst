@@ -70,3 +70,11 @@ The pixel resets softly, so the reset level depends on where the photodiode star
 Ring frequency against the integration settings
 -----------------------------------------------
 Gear integration at ``reltol=1e-3`` with 100 ps steps read the ring 0.5% slow against a 10 ps reference, and a whole-column row read 10 codes apart between gear at 100 ps and trapezoidal integration at 50 ps. The divider and VCO benches and the column benches use the same trapezoidal setting, so the block runs that predict a column's code and the column itself agree in method.
+
+Column bench over its run-time limit
+------------------------------------
+In the first whole sign-off run, with every core busy, the column bench's two rows took more than the 30 minutes that a run may take by default, and row ``convert_typical`` got no value. The bench now has a 90-minute limit, and its test-mode row stops once the higher test level has settled, because only the column step and the tester's current are taken from it.
+
+Trim search past the last code
+------------------------------
+At ss_cold every code failed the target, and the search's test for two neighbouring codes (the lowest passing code, still at its start value of 64, against the highest failing code, 63) ran before its test for the last code. It chose code 64, which the bank does not have. The test for the last code now comes first, and a search that has not settled after ten runs prints an error that voids the run.

@@ -39,6 +39,20 @@ Not run yet, because their parts are not built: `convert` (production trim), `lo
 
 A row of the column without light still shows about 80 mV of column swing at tt. The pixel's reset is soft, so the row's own reset continues the photodiode's slow approach where the shutter's reset left it, and the code follows that measured swing.
 
+Each bench prints its own run time as `runtime_s`. In one whole `signoff run` on 8 cores, with eight runs in parallel, one run of each took:
+
+| Bench | Run time |
+|---|---|
+| `tuning` | 420 to 540 s |
+| `trim` (search of four runs and the span) | about 300 s |
+| `trim_step` (eleven codes) | about 760 s |
+| `noise` | about 1 s |
+| `vi_loop` | under 1 s |
+| `vco_start` | 60 to 70 s |
+| `power` (one row of the whole column) | about 420 s |
+| `agreement` (block run and one row) | 470 to 530 s |
+| `column` (one row and a shorter test-mode row) | more than 30 minutes when every core is busy |
+
 ## Fresh machine
 
 The main job converts dark, mid-scale and near-full-scale pixels with the whole column at typical, each in its own one-row transient with the conversion control co-simulated, and prints their codes and column swings:
