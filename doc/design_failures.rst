@@ -73,7 +73,11 @@ Gear integration at ``reltol=1e-3`` with 100 ps steps read the ring 0.5% slow ag
 
 Column bench over its run-time limit
 ------------------------------------
-In the first whole sign-off run, with every core busy, the column bench's two rows took more than the 30 minutes that a run may take by default, and row ``convert_typical`` got no value. The bench now has a 90-minute limit, and its test-mode row stops once the higher test level has settled, because only the column step and the tester's current are taken from it.
+In the first whole sign-off run, with every core busy, the column bench's two rows took more than the 30 minutes that a run may take by default, and row ``convert_typical`` got no value. The bench now has a 90-minute limit.
+
+Co-simulation after an ngspice reset
+------------------------------------
+The column deck ran its test-mode row after ``alterparam`` and ``reset`` in the same ngspice process. The Icarus co-simulation does not start again after a reset (d_cosim reports 17/0 inputs and 24/0 outputs), so every logic output stayed low and the row never began. Each column deck now runs one transient. The test-mode row is to follow the pixel row in the same transient, and is listed as not built.
 
 Trim search past the last code
 ------------------------------

@@ -16,7 +16,7 @@ The plan of the column was reviewed before any design work by reading the requir
      - In test mode the column sink's 8 uA flowed through the test switch, whose on resistance rises with the level, so the column moved about 450 mV for a 500 mV step and the trim read the gain 10 to 16% low.
      - high
      - ``col_sink`` has an enable and is off in test mode, so the test switch carries only charging current.
-     - The ``column`` deck runs a second row in test mode and prints the sink current (``test_sink_na``) and the column step against the ``vtest`` step (``test_step_ratio``). Row ``convert`` needs the production trim, which is not built yet.
+     - Not covered yet. The ``column`` deck's row in test mode, which prints the sink current and the column step against the ``vtest`` step, is listed in ``signoff/pending``. Row ``convert`` needs the production trim, which is not built yet.
    * - R2
      - Two ring-rate counters, a 100 MHz row counter and free-running holding registers came to 188 uW or more for the column, against 160 uW.
      - high
@@ -36,7 +36,7 @@ The plan of the column was reviewed before any design work by reading the requir
      - Test levels in descending order took ``vg`` below its reset level, off the tuning curve.
      - medium
      - The hardware order is fixed, lower level first, and ``make trim`` sorts its two levels.
-     - The ``column`` deck's test-mode row drives the lower level first. The ``make trim`` tests are not built yet.
+     - ``column_row.inc`` drives the lower ``vtest`` level up to cycle 75 and the higher one from cycle 76. The test-mode row and the ``make trim`` tests are not built yet.
    * - R6
      - A trim chord through the ends of the swing misses a parabolic bow at mid-scale by 1.5 times the INL.
      - medium
