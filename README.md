@@ -51,7 +51,7 @@ Each bench prints its own run time as `runtime_s`. In one whole `signoff run` on
 | `vco_start` | 60 to 70 s |
 | `power` (one row of the whole column) | about 420 s |
 | `agreement` (block run and one row) | 470 to 530 s |
-| `column` (one row and a shorter test-mode row) | more than 30 minutes when every core is busy |
+| `column` (one row of the whole column) | about 15 minutes when every core is busy |
 
 ## Fresh machine
 
