@@ -1,10 +1,10 @@
 * one row of the whole column: logic co-simulated, pixel, row driver and photodiode from the bench
 
-* ngspice drops the truncation tolerance to 1 with XSPICE devices present, which tripled the time points;
-* the 50 ps step limit holds the ring's frequency within 0.02% of a 10 ps reference
+* xtrtol=7, because ngspice sets it to 1 when XSPICE devices are present; a 100 ps step limit holds
+* the ring's period within 0.01% of a 50 ps one
 .option method=trap reltol=1e-3 xtrtol=7
 
-.param swing=0.25 code=25 testmode=0 iref_vco=0.5u iref_col=2u
+.param swing=0.25 history=0 code=25 testmode=0 iref_vco=0.5u iref_col=2u
 .param vtest_low=1.0 vtest_high=1.25
 .param tclk=20n trow={tclk*15.5} tedge=100p
 .param cpd=10f t_on=190n t_off=290n
@@ -85,18 +85,26 @@ xph3buf2 ph3_logic ph3_n vdd_drv 0 sg13g2_inv_1
 xph4buf1 ph4_n ph4 vdd_drv 0 sg13g2_inv_1
 xph4buf2 ph4_logic ph4_n vdd_drv 0 sg13g2_inv_1
 
-* row driver; the shutter pulse resets the photodiode before its exposure, as an earlier row would.
-* The reset is soft, so the photodiode starts from a fixed dark level and the shutter lasts as long as the
-* row's own reset, which makes the reset level of the row follow the same history.
+* row driver; the shutter pulse resets the photodiode before its exposure, as an earlier row would
 vshutter shutter 0 pwl(0 0 20n 0 {20n+tedge} {vdd} 180n {vdd} {180n+tedge} 0)
 xshutter prst_row prst shutter vdd_drv 0 sg13g2_or2_1
 xrow psel prst_row sel rst vdd_drv vddpix_drv 0 row_driver
 .include $ROOT/spice/row_driver.spice
 
-* pixel's photodiode, exposed between the shutter and the row
+* pixel's photodiode, exposed between the shutter and the row; history is the previous frame's
+* drop on the photodiode, which the shutter's reset must clear
 xpd pd 0 photodiode cpd={cpd} iph={iph} t_on={t_on} t_off={t_off}
 .include $ROOT/spice/photodiode.spice
-.ic v(pd)={vddpix-1.3}
+.ic v(pd)={vddpix-1.3-history}
+
+* preceding row: a dark pixel of the row before holds the column at its reset level until this row
+* starts, as in a sensor's back-to-back rows
+vprevious previous_src 0 pwl(0 {vddpix} {trow} {vddpix} {trow+1n} 0)
+rprevious previous_src sel_previous 1k
+vprevious_reset rst_previous 0 0
+xprevious pd_previous col rst_previous sel_previous vddpix 0 pixel
+cpd_previous pd_previous 0 {cpd}
+.ic v(pd_previous)={vddpix-1.3}
 
 * references and tester
 irefcol vddpix iref_col {iref_col}
