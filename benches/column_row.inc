@@ -99,7 +99,7 @@ xpd pd 0 photodiode cpd={cpd} iph={iph} t_on={t_on} t_off={t_off}
 
 * preceding row: a dark pixel of the row before holds the column at its reset level until this row
 * starts, as in a sensor's back-to-back rows
-vprevious previous_src 0 pwl(0 {vddpix} {trow} {vddpix} {trow+1n} 0)
+vprevious previous_src 0 pwl(0 {vddpix*(1-testmode)} {trow} {vddpix*(1-testmode)} {trow+1n} 0)
 rprevious previous_src sel_previous 1k
 vprevious_reset rst_previous 0 0
 xprevious pd_previous col rst_previous sel_previous vddpix 0 pixel
