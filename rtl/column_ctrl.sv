@@ -114,6 +114,7 @@ module column_ctrl (
         logic       capture_enable;
         logic       valid;
         logic       test_mode;
+        logic [5:0] trim_hold;
         logic [5:0] trim;
     } control_t;
 
@@ -135,9 +136,14 @@ module column_ctrl (
     always_comb begin
         control_next = control;
 
+        // double-buffered trim
+        // A write waits in trim_hold. The bank takes it at row_start, where
+        // drst rises, so the reset of vg removes the step that it makes.
         control_next.test_mode = next_test;
         if (trim_load)
-            control_next.trim = trim_in;
+            control_next.trim_hold = trim_in;
+        if (row_start)
+            control_next.trim = control.trim_hold;
 
         control_next.psel = next_active && !next_test;
         control_next.drst = next_active && next_count < DIVIDER_RESET_END;
@@ -186,8 +192,9 @@ module column_ctrl (
 
     always_ff @(posedge control_clock or negedge rst_n)
         if (!rst_n) begin
-            control      <= '0;
-            control.trim <= TRIM_NOMINAL;
+            control           <= '0;
+            control.trim_hold <= TRIM_NOMINAL;
+            control.trim      <= TRIM_NOMINAL;
         end else
             control <= control_next;
 

@@ -223,6 +223,39 @@ module tb_column_ctrl;
         end
     end
 
+    // trim check
+    // The bank's switches take the holding register only at row_start, while
+    // drst rises, and a write on that edge waits for the next row.
+    logic [5:0] expected_hold = 6'd25;
+    logic [5:0] expected_trim = 6'd25;
+
+    always @(posedge clk) begin
+        bit starting;
+        starting = row_start;
+        if (!rst_n) begin
+            expected_hold = 6'd25;
+            expected_trim = 6'd25;
+        end else begin
+            if (row_start)
+                expected_trim = expected_hold;
+            if (trim_load)
+                expected_hold = trim_in;
+        end
+        #1;
+        check(trim === expected_trim, $sformatf("trim %0d, expected %0d", trim, expected_trim));
+        if (starting && rst_n)
+            check(drst === 1'b1, "drst high when the trim moves");
+    end
+
+    task automatic write_trim(input logic [5:0] value);
+        @(negedge clk);
+        trim_in = value;
+        trim_load = 1'b1;
+        @(negedge clk);
+        trim_load = 1'b0;
+        trim_in = ~value;
+    endtask
+
     // result check
     always @(posedge clk)
         if (valid) begin
@@ -328,15 +361,11 @@ module tb_column_ctrl;
         check(trim == 6'd25 && code == PEDESTAL && !psel && !vco_en && sink_en && !test_en,
               "values after reset");
 
-        // trim register
-        @(negedge clk);
-        trim_in = 6'd42;
-        trim_load = 1'b1;
-        @(negedge clk);
-        trim_load = 1'b0;
-        trim_in = 6'd7;
-        @(negedge clk);
-        check(trim == 6'd42, "trim loaded");
+        // trim register, held until a row starts
+        write_trim(6'd42);
+        repeat (5) @(posedge clk);
+        #1;
+        check(trim == 6'd25, "trim held until the next row");
 
         // ten phases, their edges, frequencies and delays up to 0.45 of a ring cycle
         foreach (frequencies[f])
@@ -376,6 +405,25 @@ module tb_column_ctrl;
         run_row(150, 0.5, 0.5, 170, 0.5, 0.5, 1'b0);
         test_mode = 1'b0;
         run_row(150, 0.5, 0.5, 170, 0.5, 0.5, 1'b0);
+
+        // a trim write in the middle of a row
+        check(trim == 6'd42, "trim taken at row start");
+        clock_delay = 0.5;
+        fork
+            run_row(180, 2.5, 7.5, 200, 3.5, 1.5, 1'b0);
+            begin
+                repeat (60) @(posedge clk);
+                check(psel === 1'b1, "trim written in the middle of a row");
+                write_trim(6'd7);
+                repeat (50) @(posedge clk);
+                #1;
+                check(trim == 6'd42, "trim kept to the end of its row");
+            end
+        join
+        row++;
+        run_row(180, 2.5, 7.5, 200, 3.5, 1.5, 1'b0);
+        row++;
+        check(trim == 6'd7, "trim written in a row taken at the next row start");
 
         // last row alone, then idle
         repeat (160) @(posedge clk);
