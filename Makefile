@@ -4,7 +4,7 @@ CELLS := pixel col_sink test_switch level_shifter divider trim_bank vco_bias vi_
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 SIGNOFF := signoff/pamvcocolumn.toml
 
-.PHONY: all deps netlist rtl stat logic-tb column test clean
+.PHONY: all deps netlist rtl stat logic-tb column trim test clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -52,6 +52,10 @@ deps:
 # the whole column at typical: dark, mid-scale and near-full-scale pixels
 column: netlist rtl
 	signoff sim $(SIGNOFF) column --corner tt --at swing=0,0.25,0.475 | grep -E 'swing|code|not a sign-off'
+
+# production trim of the whole column through its test input at typical, four test rows, two at a time
+trim: netlist rtl
+	$(PYTHON) -m pamvcocolumn.trim --corner tt --folder build/trim
 
 # sign-off, the project's tests, and what is still open
 test: netlist rtl stat logic-tb
