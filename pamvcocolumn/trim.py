@@ -39,9 +39,10 @@ CMIM_AREA_FF_PER_UM2 = 1.5
 CMIM_EDGE_FF_PER_UM = 0.04
 PROCESSES = 2
 
-RECORD_KEYS = {"corner": str, "unit_ratio": float, "rows": list, "gains": dict, "predicted_gain": float,
+RECORD_KEYS = {"corner": str, "unit_ratio": float, "rows": list, "gains": list, "predicted_gain": float,
                "chosen_code": int, "remeasured_gain": float, "gain_error_pct": float}
 ROW_KEYS = {"trim_code": int, "lower_v": float, "higher_v": float, "code": int}
+GAIN_KEYS = {"trim_code": int, "gain": float}
 
 
 class TrimError(MeasurementError):
@@ -130,7 +131,7 @@ def trim(row, corner, ratio, first_code=NOMINAL_CODE, steps_v=STEPS_V, higher_v=
         "corner": corner,
         "unit_ratio": ratio,
         "rows": rows + more,
-        "gains": {str(first_code): gain, str(code): remeasured},
+        "gains": [{"trim_code": first_code, "gain": gain}, {"trim_code": code, "gain": remeasured}],
         "predicted_gain": predicted_gain(gain, first_code, ratio, code),
         "chosen_code": code,
         "remeasured_gain": remeasured,
@@ -164,22 +165,24 @@ def check_record(record):
         if key not in record:
             raise TrimError(f"record: no {key}")
         record[key] = _typed(record[key], kind, key)
-    for index, entry in enumerate(record["rows"]):
-        if not isinstance(entry, dict):
-            raise TrimError(f"record: row {index} is not an object")
-        for key, kind in ROW_KEYS.items():
-            if key not in entry:
-                raise TrimError(f"record: row {index} has no {key}")
-            entry[key] = _typed(entry[key], kind, f"row {index} {key}")
-        if entry["lower_v"] >= entry["higher_v"]:
-            raise TrimError(f"record: row {index} drives a descending pair")
-    code = record["chosen_code"]
-    if not 0 <= code <= TRIM_MAX or str(code) not in record["gains"]:
-        raise TrimError(f"record: chosen code {code} is outside the bank or was not measured")
-    gains = {key: _typed(value, float, f"gain at {key}") for key, value in record["gains"].items()}
-    if any(value <= 0 for value in gains.values()):
+    for what, keys in (("rows", ROW_KEYS), ("gains", GAIN_KEYS)):
+        if not record[what]:
+            raise TrimError(f"record: no {what}")
+        for index, entry in enumerate(record[what]):
+            if not isinstance(entry, dict):
+                raise TrimError(f"record: {what} {index} is not an object")
+            for key, kind in keys.items():
+                if key not in entry:
+                    raise TrimError(f"record: {what} {index} has no {key}")
+                entry[key] = _typed(entry[key], kind, f"{what} {index} {key}")
+    if any(entry["lower_v"] >= entry["higher_v"] for entry in record["rows"]):
+        raise TrimError("record: a row drives a descending pair")
+    if any(entry["gain"] <= 0 for entry in record["gains"]):
         raise TrimError("record: a gain is not positive")
-    if not math.isclose(gains[str(code)], record["remeasured_gain"], rel_tol=1e-9):
+    code, last = record["chosen_code"], record["gains"][-1]
+    if not 0 <= code <= TRIM_MAX or last["trim_code"] != code:
+        raise TrimError(f"record: chosen code {code} is outside the bank or was not measured last")
+    if not math.isclose(last["gain"], record["remeasured_gain"], rel_tol=1e-9):
         raise TrimError("record: the remeasured gain differs from the gain at the chosen code")
     error = (record["remeasured_gain"] / TARGET_CODES_PER_MV - 1.0) * 100.0
     if not math.isclose(error, record["gain_error_pct"], rel_tol=1e-6, abs_tol=1e-9):
@@ -325,7 +328,7 @@ def main(argv=None):
         print(f"row at trim code {entry['trim_code']}: {entry['lower_v']:.3f} V then {entry['higher_v']:.3f} V, "
               f"code {entry['code']}")
     print(f"unit_ratio = {ratio:.6g}")
-    print(f"first_gain = {record['gains'][str(options.first_code)]:.6g}")
+    print(f"first_gain = {record['gains'][0]['gain']:.6g}")
     print(f"predicted_gain = {record['predicted_gain']:.6g}")
     print(f"trim_code = {record['chosen_code']}")
     print(f"gain = {record['remeasured_gain']:.6g}")

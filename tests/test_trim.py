@@ -142,6 +142,14 @@ def test_record_round_trip(tmp_path):
     assert len(again["rows"]) == 4
 
 
+def test_a_check_at_the_first_code_keeps_both_gains(tmp_path):
+    record = trim.trim(synthetic_column(gain_at_zero_for(25)), "tt", RATIO, first_code=25)
+    assert [entry["trim_code"] for entry in record["gains"]] == [25, 25]
+    assert len(record["rows"]) == 4
+    trim.write_record(record, tmp_path / "record.json")
+    assert trim.read_record(tmp_path / "record.json") == record
+
+
 def test_a_missing_record_fails(tmp_path):
     with pytest.raises(MeasurementError):
         trim.read_record(tmp_path / "none.json")
