@@ -7,6 +7,7 @@
 .param t_on=700n t_off=1.6u drop=0
 .param iph={drop*14.5f/(t_off-t_on)}
 .csparam vrst={vrst}
+.csparam vddpix={vddpix}
 
 * supplies; the pixel under test has its own drain supply, so its follower current is read there
 vvddpix vddpix 0 {vddpix}
@@ -50,6 +51,12 @@ irefcol vddpix iref_col {iref_col}
 xsink col iref_col sink_en vdd vddpix 0 col_sink
 cwire col 0 2p
 
+* reset device alone at the reset level, for its threshold with body effect
+vprobesource probe_source 0 {vrst}
+vprobedrain probe_drain 0 {vrst+0.05}
+vprobegate probe_gate 0 {vddpix}
+xprobe probe_drain probe_gate probe_source 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * a dark row, then a row whose photodiode starts 0.6 V lower
 .control
 shell 'date +%s.%N > start_time'
@@ -92,6 +99,17 @@ while k lt 2
   let k = k + 1
 end
 
+* threshold taken at 100 nA, and its margin below the high level of rst
+let gate_low = vrst
+let gate_high = vddpix + 0.5
+dc vprobegate $&gate_low $&gate_high 2m
+let probe_current = -i(vprobedrain)
+meas dc gate_at_threshold when probe_current=100n
+set gate_value = $&gate_at_threshold
+setplot const
+let reset_threshold_v = $gate_value - vrst
+let reset_margin_mv = (vddpix - $gate_value)*1e3
+
 let vrst_v = vrst
 let pd_reset_v = pd_reset[0]
 let reset_lag_mv = (pd_reset[0] - pd_reset[1])*1e3
@@ -106,7 +124,7 @@ let follower_gain = (col_signal[0] - col_signal[1])/(pd_signal[0] - pd_signal[1]
 let sink_ua_reset = current_reset[0]*1e6
 let sink_ua_bright = current_signal[1]*1e6
 let sink_current_ratio = current_signal[1]/current_reset[0]
-print vrst_v pd_reset_v reset_lag_mv start_step_mv
+print vrst_v reset_threshold_v reset_margin_mv pd_reset_v reset_lag_mv start_step_mv
 print col_reset_v col_dark_v col_bright_v col_full_scale_v dark_swing_mv sink_headroom_mv
 print follower_gain sink_ua_reset sink_ua_bright sink_current_ratio
 .endc
