@@ -4,7 +4,7 @@ CELLS := pixel col_sink test_switch level_shifter divider trim_bank vco_bias vi_
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 SIGNOFF := signoff/pamvcocolumn.toml
 
-.PHONY: all deps netlist rtl stat logic-tb column test clean
+.PHONY: all deps netlist rtl stat logic-tb column trim test clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -57,6 +57,10 @@ column: netlist rtl
 	signoff sim $(SIGNOFF) column --corner tt --at swing=0 --at history=0.6 --out build/column/lag >build/column/lag.log 2>&1; \
 	status=$$?; wait $$! || status=1; \
 	grep -hE 'swing|code|not a sign-off' build/column/levels.log build/column/lag.log; exit $$status
+
+# production trim of the whole column through its test input at typical, four test rows, two at a time
+trim: netlist rtl
+	$(PYTHON) -m pamvcocolumn.trim --corner tt --folder build/trim
 
 # sign-off, the project's tests, and what is still open
 test: netlist rtl stat logic-tb
