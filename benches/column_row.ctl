@@ -1,7 +1,7 @@
 * one pixel row: its code, the column swing, the reset residue on vg and the supply power
 .control
 shell 'date +%s.%N > start_time'
-save v(vdd) v(vddpix) v(vtest) v(col) v(drst) v(half) v(xcol.vg) v(xcol.vbias) i(vtester) i(vvdd) i(vvddpix) i(irefcol) i(irefvco)
+save v(vdd) v(vddpix) v(vrst) v(vtest) v(col) v(drst) v(half) v(xcol.vg) v(xcol.vbias) i(vtester) i(vvdd) i(vvddpix) i(vvrst) i(irefcol) i(irefvco)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 tran 100p 3.36u 0 100p
 
@@ -36,10 +36,12 @@ let vg_reset_residue_mv = (vg_at_drst - vbias_at_drst)*1e3
 * both supplies over the row, references included
 let vdd_level = v(vdd)[0]
 let vddpix_level = v(vddpix)[0]
+let vrst_level = v(vrst)[0]
 meas tran core_current avg i(vvdd) from=310n to=3310n
 meas tran pixel_current avg i(vvddpix) from=310n to=3310n
+meas tran reset_current avg i(vvrst) from=310n to=3310n
 let core_uw = -core_current*vdd_level*1e6
-let pixel_uw = -pixel_current*vddpix_level*1e6
+let pixel_uw = -(pixel_current*vddpix_level + reset_current*vrst_level)*1e6
 let total_uw = core_uw + pixel_uw
 print code swing_mv code_error_lsb vg_reset_residue_mv core_uw pixel_uw total_uw
 .endc

@@ -5,7 +5,7 @@
 .option method=trap reltol=1e-3 xtrtol=7
 
 .param swing=0.25 history=0 code=25 testmode=0 iref_vco=0.5u iref_col=2u
-.param vtest_low=1.0 vtest_high=1.25
+.param vtest_low=1.0 vtest_high=1.25 vrst=2.0
 .param tclk=20n trow={tclk*15.5} tedge=100p
 .param cpd=10f t_on=190n t_off=290n
 * the column falls by about iph (t_off - t_on) / 12.3 fF: the 10 fF diode with the pixel's own devices,
@@ -18,6 +18,7 @@
 * supplies of the column; the bench's drivers have their own
 vvdd vdd 0 {vdd}
 vvddpix vddpix 0 {vddpix}
+vvrst vrst 0 {vrst}
 vdrv vdd_drv 0 {vdd}
 vdrvpix vddpix_drv 0 {vddpix}
 vhalf half 0 {vdd/2}
@@ -95,16 +96,16 @@ xrow psel prst_row sel rst vdd_drv vddpix_drv 0 row_driver
 * drop on the photodiode, which the shutter's reset must clear
 xpd pd 0 photodiode cpd={cpd} iph={iph} t_on={t_on} t_off={t_off}
 .include $ROOT/spice/photodiode.spice
-.ic v(pd)={vddpix-1.3-history}
+.ic v(pd)={vrst-history}
 
 * preceding row: a dark pixel of the row before holds the column at its reset level until this row
 * starts, as in a sensor's back-to-back rows
 vprevious previous_src 0 pwl(0 {vddpix*(1-testmode)} {trow} {vddpix*(1-testmode)} {trow+1n} 0)
 rprevious previous_src sel_previous 1k
 vprevious_reset rst_previous 0 0
-xprevious pd_previous col rst_previous sel_previous vddpix 0 pixel
+xprevious pd_previous col rst_previous sel_previous vrst vddpix 0 pixel
 cpd_previous pd_previous 0 {cpd}
-.ic v(pd_previous)={vddpix-1.3}
+.ic v(pd_previous)={vrst}
 
 * references and tester
 irefcol vddpix iref_col {iref_col}
@@ -113,6 +114,6 @@ vtester vtest_src 0 pwl(0 {vtest_low} {trow+75.5*tclk} {vtest_low} {trow+75.5*tc
 rtester vtest_src vtest 1k
 
 xcol pd rst sel col vtest iref_col sink_en test_en drst trim0 trim1 trim2 trim3 trim4 trim5
-+ iref_vco vco_en strobe ring0 ring1 ring2 ring3 ring4 ring_clk ph0 ph1 ph2 ph3 ph4 vdd vddpix 0 column
++ iref_vco vco_en strobe ring0 ring1 ring2 ring3 ring4 ring_clk ph0 ph1 ph2 ph3 ph4 vdd vddpix vrst 0 column
 .include $ROOT/spice/column.spice
 

@@ -1,12 +1,13 @@
 * noise: input-referred noise density at the column, pixel to the ring's starving current
 
-.param code=25 iref=0.5u icol=2u pdlevel={vddpix-1.15}
+.param code=25 iref=0.5u icol=2u vrst=2.0 pdlevel={vrst-0.3}
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
 .param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
 
 vvdd vdd 0 {vdd}
 vvddpix vddpix 0 {vddpix}
+vvrst vrst 0 {vrst}
 
 * photodiode held about half the swing below its reset level by the input source, so the pixel's
 * reset noise is left out
@@ -27,7 +28,7 @@ xsinken sink_en sink_n vdd 0 sg13g2_inv_1
 vtestin vtest 0 0.8
 vtesten test_n 0 {vdd}
 xtesten test_en test_n vdd 0 sg13g2_inv_1
-xpixel pd col rst sel vddpix 0 pixel
+xpixel pd col rst sel vrst vddpix 0 pixel
 xsink col iref_col sink_en vdd vddpix 0 col_sink
 xtest vtest col test_en vdd vddpix 0 test_switch
 cwire col 0 2p
