@@ -4,7 +4,7 @@ CELLS := pixel col_sink test_switch level_shifter divider trim_bank vco_bias vi_
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 SIGNOFF := signoff/pamvcocolumn.toml
 
-.PHONY: all deps netlist rtl stat logic-tb column test clean
+.PHONY: all deps netlist rtl stat logic-tb column test clean layout
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -17,6 +17,22 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 
 clean:
 	rm -rf build
+
+# drawn cells, each in its own folder with the generated devices it uses
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := divider trim_bank
+
+layout: $(foreach cell,$(LAYOUTS),build/layout/$(cell)/$(cell).mag)
+
+build/layout/divider/divider.mag: layout/divider.tcl layout/draw.tcl
+build/layout/trim_bank/trim_bank.mag: layout/trim_bank.tcl layout/draw.tcl
+
+# magic exits 0 after a script error, so its log decides
+build/layout/%.mag:
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/$(notdir $*).tcl </dev/null >$(notdir $*).log 2>&1
+	@! grep -i '^error' $(@D)/$(notdir $*).log
+	@test -f $@
 
 # conversion control
 RTL := rtl/clock_gate.sv rtl/phase_decoder.sv rtl/ring_counter.sv rtl/column_ctrl.sv

@@ -44,12 +44,17 @@ for {set n 0} {$n < $half} {incr n} {
     dict set kind [expr {$c + 1}],[expr {$r + 1}] $type
     dict set kind [expr {$columns - $c}],[expr {$rows - $r}] $type
 }
+# dummies on col in the bottom and top rows and on vss at the sides, so that
+# the edge units' coupling to them splits as the coupling inside the array
+# does and the ratio keeps to the schematic's
 for {set c 0} {$c <= $columns + 1} {incr c} {
     for {set r 0} {$r <= $rows + 1} {incr r} {
-        if {![dict exists $kind $c,$r]} {dict set kind $c,$r d}
+        if {![dict exists $kind $c,$r]} {
+            dict set kind $c,$r [expr {$r == 0 || $r == $rows + 1 ? "c" : "d"}]
+        }
     }
 }
-set counts [dict create i 0 g 0 d 0]
+set counts [dict create i 0 g 0 d 0 c 0]
 dict for {place type} $kind {dict incr counts $type}
 if {[dict get $counts i] != $input_units || [dict get $counts g] != $ground_units} {
     error "map holds [dict get $counts i] input and [dict get $counts g] ground units"
@@ -69,38 +74,42 @@ dict for {place type} $kind {
     set x [expr {$c * $pitch}]
     set y [expr {$r * $row_pitch}]
     place $cap $x $y
-    if {$type eq "i"} {
+    if {$type in {i c}} {
         rect m5 [expr {$x - 0.5}] [expr {$y + $bottom}] [expr {$x + 0.5}] [expr {$y + $bottom + 0.3}]
     } else {
         rect m5 [expr {$x - 0.5}] [expr {$y - $bottom - 0.3}] [expr {$x + 0.5}] [expr {$y - $bottom}]
     }
-    if {$type ne "d"} {
+    if {$type in {i g}} {
         square via6 $x $y 2.0
         continue
     }
     # dummies join their neighbours' top plates
     foreach {dc dr} {1 0 0 1} {
         set neighbour [expr {$c + $dc}],[expr {$r + $dr}]
-        if {[dict exists $kind $neighbour] && [dict get $kind $neighbour] eq "d"} {
+        if {[dict exists $kind $neighbour] && [dict get $kind $neighbour] eq $type} {
             rect m6 [expr {$x - $plate}] [expr {$y - $plate}] [expr {$x + $dc * $pitch + $plate}] [expr {$y + $dr * $row_pitch + $plate}]
         }
     }
 }
 for {set r 0} {$r <= $rows + 1} {incr r} {
-    set y [expr {$r * $row_pitch - $bottom - 0.3}]
-    rect m5 [expr {-$bottom}] [expr {$y - 0.3}] [expr {$ground_bus + 0.25}] $y
-    square via4 $ground_bus [expr {$y - 0.15}] 0.2
+    set y [expr {$r * $row_pitch + $bottom + 0.3}]
+    rect m5 [expr {$input_bus - 0.25}] $y [expr {$right + 0.5}] [expr {$y + 0.3}]
+    square via4 $input_bus [expr {$y + 0.15}] 0.2
     if {$r >= 1 && $r <= $rows} {
-        set y [expr {$r * $row_pitch + $bottom + 0.3}]
-        rect m5 [expr {$input_bus - 0.25}] $y [expr {$columns * $pitch + 0.5}] [expr {$y + 0.3}]
-        square via4 $input_bus [expr {$y + 0.15}] 0.2
+        set y [expr {$r * $row_pitch - $bottom - 0.3}]
+        rect m5 [expr {-$bottom}] [expr {$y - 0.3}] [expr {$ground_bus + 0.25}] $y
+        square via4 $ground_bus [expr {$y - 0.15}] 0.2
     }
 }
 
-# dummy top plates down to their bottom plates beside the corner unit
-rect m5 [expr {-$bottom - 1.7}] -1.0 [expr {-$bottom}] 1.0
-rect m6 [expr {-$bottom - 1.7}] [expr {-$plate}] [expr {-$plate}] [expr {$plate}]
-square via5 [expr {-$bottom - 0.9}] 0 0.9
+# each group of dummies ties its top plates to its bottom plates outside
+foreach {c r side} [list 0 0 -1 0 [expr {$rows + 1}] -1 0 1 -1 [expr {$columns + 1}] 1 1] {
+    set x [expr {$c * $pitch + $side * $bottom}]
+    set y [expr {$r * $row_pitch}]
+    rect m5 $x [expr {$y - 1.0}] [expr {$x + $side * 1.7}] [expr {$y + 1.0}]
+    rect m6 [expr {$x - $side * ($bottom - $plate)}] [expr {$y - $plate}] [expr {$x + $side * 1.7}] [expr {$y + $plate}]
+    square via5 [expr {$x + $side * 0.9}] $y 0.9
+}
 
 # top plates: vg rows on metal7 and a spine down to the channel
 for {set r 1} {$r <= $rows} {incr r} {
@@ -146,7 +155,7 @@ stack $spine $vg_y 3 7
 track_reach vg $spine
 track_reach vss $ground_bus
 set vss_y [dict get $tracks vss]
-rect m4 [expr {$input_bus - 0.3}] [expr {$vg_y - 1.5}] [expr {$input_bus + 0.3}] [expr {$rows * $row_pitch + $bottom + 0.6}]
+rect m4 [expr {$input_bus - 0.3}] [expr {$vg_y - 1.5}] [expr {$input_bus + 0.3}] [expr {$top + $bottom + 0.6}]
 rect m4 [expr {$ground_bus - 0.3}] [expr {$vss_y - 0.3}] [expr {$ground_bus + 0.3}] [expr {($rows + 1) * $row_pitch - $bottom - 0.3}]
 stack $input_bus [expr {$vg_y - 1.2}] 3 4
 stack $ground_bus $vss_y 3 4

@@ -75,8 +75,8 @@ proc route_row {devices tracks} {
         }
         set drops [list \
             D [expr {$x + $left - 0.3}] $y \
-            S [expr {$x + $right + 0.3}] $y \
             G $x [expr {$y + $via_y + 0.05}] \
+            S [expr {$x + $right + 0.3}] $y \
             B [expr {$x + $left - 0.9}] $y]
         foreach {terminal drop_x drop_y} $drops net $nets {
             set track_y [dict get $tracks $net]

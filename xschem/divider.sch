@@ -19,10 +19,6 @@ C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2[47:0] model=cap_cmim w=2.85e-6 l=2
 C {lab_pin.sym} 0 170 0 1 {name=l10 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 0 230 0 1 {name=l11 sig_type=std_logic lab=vss}
 T {C_g, 48 units, the count sets alpha at code 25} 100 190 0 0 0.2 0.2 {}
-C {capa.sym} 0 400 0 0 {name=C3 m=1 value=10f}
-C {lab_pin.sym} 0 370 0 1 {name=l12 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 0 430 0 1 {name=l13 sig_type=std_logic lab=vss}
-T {wire estimate on vg, the layout replaces it} 100 390 0 0 0.2 0.2 {}
 C {level_shifter.sym} 600 -200 0 0 {name=x1}
 C {lab_pin.sym} 520 -220 0 0 {name=l14 sig_type=std_logic lab=drst}
 C {lab_pin.sym} 680 -240 0 1 {name=l15 sig_type=std_logic lab=gate}
