@@ -4,7 +4,7 @@ CELLS := pixel col_sink test_switch level_shifter divider trim_bank vco_bias vi_
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 SIGNOFF := signoff/pamvcocolumn.toml
 
-.PHONY: all deps netlist rtl stat logic-tb column test clean layout
+.PHONY: all deps netlist rtl stat logic-tb column test clean layout pictures
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -33,6 +33,16 @@ build/layout/%.mag:
 	cd $(@D) && $(MAGIC) $(CURDIR)/layout/$(notdir $*).tcl </dev/null >$(notdir $*).log 2>&1
 	@! grep -i '^error' $(@D)/$(notdir $*).log
 	@test -f $@
+
+# pictures of the drawn cells for the documents
+pictures: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/divider_layout.png: build/layout/divider/divider.mag
+doc/trim_bank_layout.png: build/layout/trim_bank/trim_bank.mag
+
+doc/%_layout.png: layout/snapshot.py layout/gds.tcl
+	cd build/layout/$* && CELL=$* $(MAGIC) $(CURDIR)/layout/gds.tcl </dev/null >gds.log 2>&1
+	$(PYTHON_EXE) layout/snapshot.py build/layout/$*/$*.gds $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # conversion control
 RTL := rtl/clock_gate.sv rtl/phase_decoder.sv rtl/ring_counter.sv rtl/column_ctrl.sv

@@ -1,0 +1,4 @@
+set cell $env(CELL)
+load $cell
+gds write $cell
+quit -noprompt
