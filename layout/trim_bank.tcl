@@ -5,7 +5,7 @@ set unit 1.16
 set rows 4
 # columns by bit, symmetric about the array's centre; m holds bits 1 and 0
 set order {5 4 5 3 5 4 5 2 m 5 4 5 3 5 4 5}
-set mixed {1 0 {} 1}
+set mixed {{} 1 0 1}
 set pitch_x 3.36
 set pitch_y 2.96
 
@@ -47,19 +47,24 @@ foreach bit $order {
             rect m5 [expr {$x + $bottom - 0.3}] [expr {$y - $pitch_y}] [expr {$x + $bottom}] $y
         }
     }
-    rect m6 [expr {$x - $plate}] [expr {-$plate}] [expr {$x + $plate}] [expr {$top + $bottom + 0.3}]
-    set lead [expr {$bit eq "m" ? [lindex $mixed 0] : $bit}]
-    rect m5 [expr {$x - 0.2}] [expr {$exit_y - 0.2}] [expr {$x + 0.2}] [expr {-$bottom}]
+    # the empty place of the mixed column is at its foot, out from under the
+    # metal6 strip, whose fringe would otherwise fall on the neighbouring plates
+    set first [expr {$bit eq "m" ? $pitch_y * [lsearch -not $mixed {}] : 0.0}]
+    rect m6 [expr {$x - $plate}] [expr {$first - $plate}] [expr {$x + $plate}] [expr {$top + $bottom + 0.3}]
+    set lead [expr {$bit eq "m" ? 1 : $bit}]
+    rect m5 [expr {$x - 0.2}] [expr {$exit_y - 0.2}] [expr {$x + 0.2}] [expr {$first - $bottom}]
     square via4 $x $exit_y 0.2
     lappend exits [list $x $lead]
     if {$bit eq "m"} {
-        # bit 1 joins its top unit to its bottom one in the right gap, and
-        # bit 0 leaves in the left gap
-        set wire [expr {$x + $bottom + 0.4}]
-        rect m5 [expr {$x + $bottom}] [expr {$top - 0.15}] [expr {$wire + 0.15}] [expr {$top + 0.15}]
-        rect m5 [expr {$x + $bottom}] -0.15 [expr {$wire + 0.15}] 0.15
-        rect m5 [expr {$wire - 0.15}] -0.15 [expr {$wire + 0.15}] [expr {$top + 0.15}]
-        set wire [expr {$x - $bottom - 0.4}]
+        # bit 1 joins its units in the right gap, and bit 0 leaves in the left gap
+        set wire [expr {$x + $bottom + 0.5}]
+        set low [expr {$pitch_y * [lsearch $mixed 1]}]
+        set high [expr {$pitch_y * [lindex [lsearch -all $mixed 1] end]}]
+        foreach y [list $low $high] {
+            rect m5 [expr {$x + $bottom}] [expr {$y - 0.15}] [expr {$wire + 0.15}] [expr {$y + 0.15}]
+        }
+        rect m5 [expr {$wire - 0.15}] [expr {$low - 0.15}] [expr {$wire + 0.15}] [expr {$high + 0.15}]
+        set wire [expr {$x - $bottom - 0.5}]
         set y [expr {$pitch_y * [lsearch $mixed 0]}]
         rect m5 [expr {$wire - 0.15}] [expr {$y - 0.15}] [expr {$x - $bottom}] [expr {$y + 0.15}]
         rect m5 [expr {$wire - 0.15}] [expr {$exit_y - 0.2}] [expr {$wire + 0.15}] [expr {$y + 0.15}]
