@@ -20,6 +20,10 @@ ivg 0 vg dc 0 ac {vg_ac}
 
 xdut col vg vbias drst vdd vddpix 0 divider
 
+* vg floats but for the open switch, which leaves ngspice no operating point; a
+* 1 GOhm hold to the reset level gives it one and shifts alpha by under 1e-6 at 100 kHz
+rhold replica vg 1g
+
 .control
 ac lin 1 100k 100k
 let alpha = mag(v(vg))/mag(v(col))
