@@ -10,12 +10,12 @@ set pitch 4.65
 # unit cells
 set bare {viagate 0 set_y_to_guard 0.7}
 set cap [magic::gencell_makecell sg13g2::cap_cmim w $unit l $unit]
-set switch [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1 l 0.45 guard 1 {*}$bare]
+set hv_nmos [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1 l 0.45 guard 1 {*}$bare]
 set lv_pmos [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.6 l 0.13 guard 1 {*}$bare]
 set lv_nmos [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.3 l 0.13 guard 1 {*}$bare]
 set hv_pmos [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.3 l 1 guard 1 {*}$bare]
 set outlines [dict create]
-foreach cell [list $switch $lv_pmos $lv_nmos $hv_pmos] {
+foreach cell [list $hv_nmos $lv_pmos $lv_nmos $hv_pmos] {
     dict set outlines $cell [outline $cell]
 }
 
@@ -130,11 +130,11 @@ set reach [dict create]
 set row {
     lv_nmos {in_b drst vss vss}
     lv_pmos {in_b drst vdd vdd}
-    switch  {gate_b drst vss vss}
+    hv_nmos {gate_b drst vss vss}
     hv_pmos {gate_b gate vddpix vddpix}
     hv_pmos {gate gate_b vddpix vddpix}
-    switch  {gate in_b vss vss}
-    switch  {vbias gate vg vss}
+    hv_nmos {gate in_b vss vss}
+    hv_nmos {vbias gate vg vss}
 }
 set x 2.0
 set devices {}
