@@ -25,6 +25,7 @@ xdut col vg vbias drst vdd vddpix 0 divider
 rhold replica vg 1g
 
 .control
+save v(vg) v(col)
 ac lin 1 100k 100k
 let alpha = mag(v(vg))/mag(v(col))
 echo "alpha = $&alpha"

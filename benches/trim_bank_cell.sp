@@ -26,6 +26,7 @@ xreference reference 0 cap_cmim w=2.85e-6 l=2.85e-6 m=1
 xdut col vg trim0 trim1 trim2 trim3 trim4 trim5 vdd vddpix 0 trim_bank
 
 .control
+save i(vvg) v(col) i(vreference)
 * carries: the codes whose step from the code before is measured
 compose codes values 0 1 2 3 4 7 8 15 16 31 32 63
 compose carries values 0 1 1 0 1 0 1 0 1 0 1 0
