@@ -3,11 +3,14 @@ source [file join [file dirname [info script]] draw.tcl]
 set bits 6
 set unit 1.16
 set rows 4
-# columns by bit, symmetric about the array's centre; m holds bits 1 and 0
+# columns by bit, symmetric about the array's centre; m holds bits 0 and 1
 set order {5 4 5 3 5 4 5 2 m 5 4 5 3 5 4 5}
-set mixed {{} 1 0 1}
+set mixed {0 1 1}
 set pitch_x 3.36
-set pitch_y 2.96
+# units of one bit share a metal5 plate at the MIM spacing, which keeps plate
+# edges from under the vg strip; plates of two bits keep the metal5 spacing
+set pitch_same 1.76
+set pitch_apart 2.61
 
 # unit cells: the contact fills the whole MIM, which is near its minimum size
 set cap [magic::gencell_makecell sg13g2::cap_cmim w $unit l $unit cap_surround 0]
@@ -27,50 +30,55 @@ set bottom [expr {$unit / 2.0 + 0.6}]
 set plate 0.82
 set count [dict create]
 set exits {}
+set strips {}
 
-# capacitor array: each column's bottom plates joined on metal5 along one
-# edge, its top plates by one metal6 strip up to a bar on top; the vias to
-# metal4 lie below the array, because via4 under a MIM is illegal
-set top [expr {($rows - 1) * $pitch_y}]
+# capacitor array: each column's bottom plates on one metal5 plate a bit, its
+# top plates on one metal6 strip up to a bar on top; the vias to metal4 lie
+# below the array, because via4 under a MIM is illegal
 set exit_y [expr {-$unit / 2.0 - 0.92}]
+set top 0.0
 set c 0
 foreach bit $order {
     set x [expr {$c * $pitch_x}]
     incr c
-    for {set r 0} {$r < $rows} {incr r} {
-        set y [expr {$r * $pitch_y}]
-        set this [expr {$bit eq "m" ? [lindex $mixed $r] : $bit}]
-        if {$this eq ""} continue
+    set units [expr {$bit eq "m" ? $mixed : [lrepeat $rows $bit]}]
+    set y 0.0
+    set previous ""
+    set plates {}
+    foreach this $units {
+        if {$previous ne ""} {
+            set y [expr {$y + ($this eq $previous ? $pitch_same : $pitch_apart)}]
+        }
         place $cap $x $y
         dict incr count $this
-        if {$bit ne "m" && $r > 0} {
-            rect m5 [expr {$x + $bottom - 0.3}] [expr {$y - $pitch_y}] [expr {$x + $bottom}] $y
+        if {$this eq $previous} {
+            lset plates end 2 $y
+        } else {
+            lappend plates [list $this $y $y]
         }
+        set previous $this
     }
-    # the empty place of the mixed column is at its foot, out from under the
-    # metal6 strip, whose fringe would otherwise fall on the neighbouring plates
-    set first [expr {$bit eq "m" ? $pitch_y * [lsearch -not $mixed {}] : 0.0}]
-    rect m6 [expr {$x - $plate}] [expr {$first - $plate}] [expr {$x + $plate}] [expr {$top + $bottom + 0.3}]
-    set lead [expr {$bit eq "m" ? 1 : $bit}]
-    rect m5 [expr {$x - 0.2}] [expr {$exit_y - 0.2}] [expr {$x + 0.2}] [expr {$first - $bottom}]
+    set top [expr {max($top, $y)}]
+    foreach plate_of $plates {
+        lassign $plate_of this low high
+        rect m5 [expr {$x - $bottom}] [expr {$low - $bottom}] [expr {$x + $bottom}] [expr {$high + $bottom}]
+    }
+    lappend strips $x
+    rect m5 [expr {$x - 0.2}] [expr {$exit_y - 0.2}] [expr {$x + 0.2}] [expr {-$bottom}]
     square via4 $x $exit_y 0.2
-    lappend exits [list $x $lead]
+    lappend exits [list $x [lindex $units 0] $exit_y]
     if {$bit eq "m"} {
-        # bit 1 joins its units in the right gap, and bit 0 leaves in the left gap
+        # the upper bit leaves in the right gap
+        lassign [lindex $plates 1] this low
         set wire [expr {$x + $bottom + 0.5}]
-        set low [expr {$pitch_y * [lsearch $mixed 1]}]
-        set high [expr {$pitch_y * [lindex [lsearch -all $mixed 1] end]}]
-        foreach y [list $low $high] {
-            rect m5 [expr {$x + $bottom}] [expr {$y - 0.15}] [expr {$wire + 0.15}] [expr {$y + 0.15}]
-        }
-        rect m5 [expr {$wire - 0.15}] [expr {$low - 0.15}] [expr {$wire + 0.15}] [expr {$high + 0.15}]
-        set wire [expr {$x - $bottom - 0.5}]
-        set y [expr {$pitch_y * [lsearch $mixed 0]}]
-        rect m5 [expr {$wire - 0.15}] [expr {$y - 0.15}] [expr {$x - $bottom}] [expr {$y + 0.15}]
-        rect m5 [expr {$wire - 0.15}] [expr {$exit_y - 0.2}] [expr {$wire + 0.15}] [expr {$y + 0.15}]
+        rect m5 [expr {$x + $bottom}] [expr {$low - 0.15}] [expr {$wire + 0.15}] [expr {$low + 0.15}]
+        rect m5 [expr {$wire - 0.15}] [expr {$exit_y - 0.2}] [expr {$wire + 0.15}] [expr {$low + 0.15}]
         square via4 $wire $exit_y 0.2
-        lappend exits [list $wire 0]
+        lappend exits [list $wire $this $exit_y]
     }
+}
+foreach x $strips {
+    rect m6 [expr {$x - $plate}] [expr {-$plate}] [expr {$x + $plate}] [expr {$top + $bottom + 0.3}]
 }
 for {set bit 0} {$bit < $bits} {incr bit} {
     if {[dict get $count $bit] != 1 << $bit} {
