@@ -3,8 +3,9 @@ PYTHON ?= python3
 CELLS := pixel col_sink test_switch level_shifter divider trim_bank vco_bias vi_stage vco phase_latch
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 SIGNOFF := signoff/pamvcocolumn.toml
+CONFIGS := $(SIGNOFF) signoff/divider.toml signoff/trim_bank.toml
 
-.PHONY: all deps netlist rtl stat logic-tb column trim test clean
+.PHONY: all deps netlist rtl stat logic-tb column trim crossings test clean layout pictures
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -17,6 +18,32 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 
 clean:
 	rm -rf build
+
+# drawn cells, each in its own folder with the generated devices it uses
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := divider trim_bank
+
+layout: $(foreach cell,$(LAYOUTS),build/layout/$(cell)/$(cell).mag)
+
+build/layout/divider/divider.mag: layout/divider.tcl layout/draw.tcl
+build/layout/trim_bank/trim_bank.mag: layout/trim_bank.tcl layout/draw.tcl
+
+# magic exits 0 after a script error, so its log decides
+build/layout/%.mag:
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/$(notdir $*).tcl </dev/null >$(notdir $*).log 2>&1
+	@! grep -i '^error' $(@D)/$(notdir $*).log
+	@test -f $@
+
+# pictures of the drawn cells for the documents
+pictures: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/divider_layout.png: build/layout/divider/divider.mag
+doc/trim_bank_layout.png: build/layout/trim_bank/trim_bank.mag
+
+doc/%_layout.png: layout/snapshot.py layout/gds.tcl
+	cd build/layout/$* && CELL=$* $(MAGIC) $(CURDIR)/layout/gds.tcl </dev/null >gds.log 2>&1
+	$(PYTHON_EXE) layout/snapshot.py build/layout/$*/$*.gds $@ $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # conversion control
 RTL := rtl/clock_gate.sv rtl/phase_decoder.sv rtl/ring_counter.sv rtl/column_ctrl.sv
@@ -63,9 +90,9 @@ trim: netlist rtl
 	$(PYTHON) -m pamvcocolumn.trim --corner tt --folder build/trim
 
 # sign-off, the project's tests, and what is still open
-test: netlist rtl stat logic-tb
+test: netlist rtl layout stat logic-tb
 	@status=0; \
-	signoff run $(SIGNOFF) || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(PYTHON) -m pytest -q || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
