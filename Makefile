@@ -89,6 +89,10 @@ column: netlist rtl
 trim: netlist rtl
 	$(PYTHON) -m pamvcocolumn.trim --corner tt --folder build/trim
 
+# each block's shortest bench at the crossings of the ranges, outside CI, into doc/crossings.rst
+crossings: netlist rtl
+	$(PYTHON) -m pamvcocolumn.crossings
+
 # sign-off, the project's tests, and what is still open
 test: netlist rtl layout stat logic-tb
 	@status=0; \
