@@ -71,6 +71,10 @@ Ring frequency against the integration settings
 -----------------------------------------------
 Gear integration at ``reltol=1e-3`` with 100 ps steps read the ring 0.5% slow against a 10 ps reference, and a whole-column row read 10 codes apart between gear at 100 ps and trapezoidal integration at 50 ps. The divider and VCO benches and the column benches use the same trapezoidal setting, so the block runs that predict a column's code and the column itself agree in method.
 
+Step limit of the column rows
+-----------------------------
+A row of the whole column at a 50 ps step limit took about 11 minutes on a busy machine, which would have put the CI run near 50 minutes on 8 cores. The time goes into model evaluation (93 of 106 s of a 0.8 us piece at tt was matrix load, 16,500 time points at three iterations each, all set by the step limit), so neither KLU nor a looser truncation tolerance helps, and with no step limit the ring read 2.3% slow. The column rows now run at a 100 ps limit, which halves the time points. The cost is a small, systematic slowing of the ring: in the same row at swing 0.475 and tt the code was 924 at 100 ps against 927 at 50 ps, and on the divider and VCO bench the gain at code 25 read 1.9763 codes/mV at 100 ps, 1.9820 at 50 ps and 1.9834 at 25 ps, an error that falls with the square of the step. The block benches keep 50 ps, because their gains feed the 1% rows, and the column's own trim rows run at the column's step, so the trim cancels the error in row ``convert``.
+
 Column bench over its run-time limit
 ------------------------------------
 In the first whole sign-off run, with every core busy, the column bench's two rows took more than the 30 minutes that a run may take by default, and row ``convert_typical`` got no value. The bench now has a 90-minute limit.
@@ -82,3 +86,19 @@ The column deck ran its test-mode row after ``alterparam`` and ``reset`` in the 
 Trim search past the last code
 ------------------------------
 At ss_cold every code failed the target, and the search's test for two neighbouring codes (the lowest passing code, still at its start value of 64, against the highest failing code, 63) ran before its test for the last code. It chose code 64, which the bank does not have. The test for the last code now comes first, and a search that has not settled after ten runs prints an error that voids the run.
+
+Ratio of the first drawn divider
+--------------------------------
+The first extraction of the divider gave alpha = 0.2880 to 0.2890 at every corner, 2% below the schematic's 0.2939. The edge units of the array coupled about 6.6 fF to a dummy ring that lay wholly on ``vss``, and the array added about 8 fF from ``vg`` to ``vss``. With every dummy on ``col`` the ratio went 1.35% high (0.2978). The dummies in the top and bottom rows are now tied to ``col`` and those at the sides to ``vss``, which gives 0.2934 (-0.18%) at tt.
+
+Vias under the MIM
+------------------
+The first divider array wired its bottom plates through 205 Via4 cuts under the MIM, which Magic's rule MIM.i flags. The kit's KLayout deck has no such rule, so the sign-off DRC would not have caught it. The bottom plates are now wired on Metal5, with vias only outside the array.
+
+Unit step of the drawn trim bank
+--------------------------------
+TopMetal1 must be at least 1.64 um wide over a 1.16 um MIM unit, and the unit's Metal5 plate must reach 0.6 um past the MIM. The overlap adds 0.16 to 0.25 fF to every unit, 7.5 to 11.6% of C_u, so the bank's largest step at a binary carry, taken against a C_in of 20 kit units, rose from 0.872% on the schematic to 0.97% on the extracted cell, above the 0.90% of the architecture's budget. Eight layouts were tried, with the worst step at ff_hot for each: the first cut (1.064%), gap wires centred (1.064%), TopMetal1 strips as wide as the plates (1.068%), an empty place at the foot of the mixed column (1.027%), bit 1 leaving on Metal4 (1.047%), the units of one bit on one shared Metal5 plate (0.992%), bits 0 and 1 swapped (1.032%), and 2.61 um between bits (0.986%, kept). The best layout reaches about 0.94%, because the parasitic is a fixed share of every unit. Against the extracted divider's C_in, which is about 5% above its kit value, the step is also about 0.94%. The row stays open; a C_in of 22 units with C_g scaled to keep alpha would bring it under 0.90% at the cost of the bank's reach, which the ring's spread needs.
+
+Open gate of the divider bench
+------------------------------
+With the reset switch open, ``vg`` has no DC path, and ngspice fell back to its transient operating point. The divider's cell bench holds ``vg`` with 1 GOhm to its reset level, which moves alpha by less than 1e-6.
