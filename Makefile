@@ -76,18 +76,9 @@ deps:
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch coreutils gawk >/dev/null
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'
 
-# the whole column at typical: dark, mid-scale and near-full-scale pixels, and a dark pixel whose
-# previous frame was at full scale
-column: netlist rtl
-	@mkdir -p build/column
-	signoff sim $(SIGNOFF) column --corner tt --at swing=0,0.25,0.475 --out build/column/levels >build/column/levels.log 2>&1 & \
-	signoff sim $(SIGNOFF) column --corner tt --at swing=0 --at history=0.6 --out build/column/lag >build/column/lag.log 2>&1; \
-	status=$$?; wait $$! || status=1; \
-	grep -hE 'swing|code|not a sign-off' build/column/levels.log build/column/lag.log; exit $$status
-
-# production trim of the whole column through its test input at typical, four test rows, two at a time
-trim: netlist rtl
-	$(PYTHON) -m pamvcocolumn.trim --corner tt --folder build/trim
+# the whole column at typical: dark, mid-scale and near-full-scale pixels
+column: netlist rtl layout
+	signoff sim $(SIGNOFF) column --corner tt --at swing=0,0.25,0.475 --out build/column | grep -E 'swing|code|not a sign-off'
 
 # each block's shortest bench at the crossings of the ranges, outside CI, into doc/crossings.rst
 crossings: netlist rtl

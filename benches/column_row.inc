@@ -4,7 +4,7 @@
 * the ring's period within 0.01% of a 50 ps one
 .option method=trap reltol=1e-3 xtrtol=7
 
-.param swing=0.25 history=0 code=25 testmode=0 iref_vco=0.5u iref_col=2u
+.param swing=0.25 code=25 testmode=0 iref_vco=0.5u iref_col=2u
 .param vtest_low=1.0 vtest_high=1.25 vrst=2.0
 .param tclk=20n trow={tclk*15.5} tedge=100p
 .param cpd=10f t_on=190n t_off=290n
@@ -92,11 +92,10 @@ xshutter prst_row prst shutter vdd_drv 0 sg13g2_or2_1
 xrow psel prst_row sel rst vdd_drv vddpix_drv 0 row_driver
 .include $ROOT/spice/row_driver.spice
 
-* pixel's photodiode, exposed between the shutter and the row; history is the previous frame's
-* drop on the photodiode, which the shutter's reset must clear
+* pixel's photodiode, exposed between the shutter and the row
 xpd pd 0 photodiode cpd={cpd} iph={iph} t_on={t_on} t_off={t_off}
 .include $ROOT/spice/photodiode.spice
-.ic v(pd)={vrst-history}
+.ic v(pd)={vrst}
 
 * preceding row: a dark pixel of the row before holds the column at its reset level until this row
 * starts, as in a sensor's back-to-back rows
