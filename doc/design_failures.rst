@@ -102,3 +102,11 @@ TopMetal1 must be at least 1.64 um wide over a 1.16 um MIM unit, and the unit's 
 Open gate of the divider bench
 ------------------------------
 With the reset switch open, ``vg`` has no DC path, and ngspice fell back to its transient operating point. The divider's cell bench holds ``vg`` with 1 GOhm to its reset level, which moves alpha by less than 1e-6.
+
+Dark level from the select step
+-------------------------------
+With the hard reset and the column held at the preceding row's reset level, a dark row at tt still read 226, a column swing of 108.7 mV (``make column``, schematic). The step is not the column's start level. While a pixel is not selected, the source node between its follower and its select device floats and charges through the follower's subthreshold current to within a few hundred millivolts of the photodiode. When ``sel`` rises, that node falls to the column level and pulls the photodiode down through the 6 um follower's gate-source and overlap capacitance, by 95 mV in the same deck (1.973 V before the edge, 1.878 V after). The row's own reset then runs with the follower on, so the reset level never sees the step and the difference keeps it. The pixel bench, whose pixel is deselected only 1.2 us before its row, shows no such step, because its source node has not yet charged up; a frame of milliseconds charges it, which the column deck's operating point represents. The dark level stays open. A narrower follower reduces the overlap share but slows the column's settling, which needed the 6 um device, so the fix needs both figures together.
+
+Photodiode history in the column deck
+-------------------------------------
+The first column deck with a hard reset started the photodiode 0.6 V low to stand for a full-scale previous frame, and read a dark row 56 codes apart from one that started at the reset level. The difference came from the follower's floating source node, which the operating point set from the low photodiode and which the 160 ns shutter could not recharge, while in a sensor the previous frame's own row reset and the frame time set that node whatever the frame held. The column deck no longer takes a history; lag is the pixel bench's row ``pixel_lag``, which runs the pixel's previous readout and reset before its row.
