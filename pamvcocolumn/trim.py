@@ -222,13 +222,19 @@ print trim_read
 
 
 def row_deck(header, netlist, trim_code, lower_v, higher_v, folder):
-    parts = [f"* trim: test row at trim code {trim_code}, {lower_v:.4f} V then {higher_v:.4f} V",
+    return row_template(header, netlist, folder).format(trim_code=trim_code, lower_v=lower_v, higher_v=higher_v)
+
+
+def row_template(header, netlist, folder):
+    """A test row's deck with its code and levels left open, written once because it links the logic."""
+    parts = ["* trim: test row at trim code {trim_code}, {lower_v:.4f} V then {higher_v:.4f} V",
              f'.include "{header}"', f'.include "{netlist}"',
              spicerun.expand(spicerun.ROOT / "benches" / "column_row.inc", folder),
-             f".param testmode=1 code={trim_code} vtest_low={lower_v:.6f} vtest_high={higher_v:.6f}",
+             ".param testmode=1 code={trim_code} vtest_low={lower_v:.6f} vtest_high={higher_v:.6f}",
              spicerun.expand(spicerun.ROOT / "benches" / "column_row.ctl", folder),
              ROW_CHECK, ".end", ""]
-    return "\n".join(parts)
+    return "\n".join(part if "{trim_code" in part else part.replace("{", "{{").replace("}", "}}")
+                     for part in parts)
 
 
 def read_row(values, trim_code, lower_v, higher_v):
@@ -253,14 +259,15 @@ class SpiceRows:
     """Test rows of the whole column, each its own ngspice process, because the logic does not survive a reset."""
 
     def __init__(self, header, netlist, folder):
-        self.header, self.netlist, self.folder = str(header), str(netlist), Path(folder)
+        self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.template = row_template(header, netlist, self.folder)
 
     def __call__(self, trim_code, lower_v, higher_v):
         if lower_v >= higher_v:
             raise TrimError(f"descending test levels {lower_v} V then {higher_v} V")
         name = f"row_{trim_code}_{round((higher_v - lower_v) * 1e3)}mv"
-        text = row_deck(self.header, self.netlist, trim_code, lower_v, higher_v, self.folder)
+        text = self.template.format(trim_code=trim_code, lower_v=lower_v, higher_v=higher_v)
         values = spicerun.run(name, text, self.folder, ["code", "trim_read", "swing_mv"])
         return read_row(values, trim_code, lower_v, higher_v)
 

@@ -2,6 +2,8 @@ import json
 import math
 import os
 import stat
+import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -212,3 +214,23 @@ def test_a_good_ngspice_output_reads(tmp_path, monkeypatch):
     assert ".param testmode=1 code=25 vtest_low=0.964000 vtest_high=1.070000" in deck
     with pytest.raises(MeasurementError):
         rows(25, 1.07, 0.964)
+
+
+def test_rows_run_two_at_a_time(tmp_path, monkeypatch):
+    programs = tmp_path / "bin"
+    programs.mkdir()
+    program = programs / "ngspice"
+    program.write_text(f"""#!{sys.executable}
+import re, sys
+deck = open(sys.argv[-1]).read()
+code, low, high = re.search(r"code=(\\d+) vtest_low=(\\S+) vtest_high=(\\S+)", deck).groups()
+step = (float(high) - float(low)) * 1e3
+print(f"code = {{8 + round(1.9 * step)}}\\ntrim_read = {{code}}\\nswing_mv = {{step}}")
+""")
+    program.chmod(program.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{programs}{os.pathsep}{os.environ['PATH']}")
+    rows = trim.SpiceRows(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "run")
+    with ThreadPoolExecutor(2) as pool:
+        gain, entries = trim.measure_gain(rows, 25, mapper=pool.map)
+    assert gain == pytest.approx(1.9, abs=1 / 288)
+    assert [entry["code"] for entry in entries] == [8 + round(1.9 * 106), 8 + round(1.9 * 394)]
