@@ -261,7 +261,8 @@ class SpiceRows:
     def __init__(self, header, netlist, folder):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.template = row_template(header, netlist, self.folder)
+        # ngspice runs in the folder, so the includes take whole paths
+        self.template = row_template(Path(header).resolve(), Path(netlist).resolve(), self.folder)
 
     def __call__(self, trim_code, lower_v, higher_v):
         if lower_v >= higher_v:

@@ -208,10 +208,12 @@ def test_a_garbled_ngspice_output_fails(tmp_path, monkeypatch, output):
 def test_a_good_ngspice_output_reads(tmp_path, monkeypatch):
     programs = fake_ngspice(tmp_path / "bin", "code = 2.2e+02\ntrim_read = 25\nswing_mv = 105.8\n")
     monkeypatch.setenv("PATH", f"{programs}{os.pathsep}{os.environ['PATH']}")
-    rows = trim.SpiceRows(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "run")
+    monkeypatch.chdir(tmp_path)
+    rows = trim.SpiceRows("header.spice", "netlist.spice", "run")
     assert rows(25, 0.964, 1.07) == 220
     deck = (tmp_path / "run" / "row_25_106mv.sp").read_text()
     assert ".param testmode=1 code=25 vtest_low=0.964000 vtest_high=1.070000" in deck
+    assert f'.include "{tmp_path / "header.spice"}"' in deck
     with pytest.raises(MeasurementError):
         rows(25, 1.07, 0.964)
 
