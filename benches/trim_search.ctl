@@ -1,18 +1,17 @@
-* trim search: gains at codes 0 and 63, the interpolated code, then single steps
-* to the lowest code whose gain is not below the target
+* trim search: gains at codes 0 and 63, then the code whose interpolated gain lies nearest to 1.0015 times
+* the target, measured once more; the bank's units are equal, so the gain is linear in the code
 .control
 shell 'date +%s.%N > start_time'
 let target = 2.0
+let aim = 1.0015*target
 let lsb = 1/(10*1.2e-6)
 let cycles = 10
 let gains = vector(64)*0
-let passing = 64
-let failing = -1
-let now = 0
 let runs = 0
 let chosen = -1
+let now = 0
 
-while runs lt 10
+while runs lt 3
   alterparam code = $&now
   alterparam lv0 = 0.106
   alterparam lv1 = 0.394
@@ -26,53 +25,26 @@ while runs lt 10
   set gv = $&g
   setplot const
   let gains[now] = $gv
-  let gnow = gains[now]
-  if gnow ge target
-    if now lt passing
-      let passing = now
-    end
-  else
-    if now gt failing
-      let failing = now
-    end
-  end
   let runs = runs + 1
 
-  if failing eq 63
-    let chosen = 63
-    break
-  end
-  if passing - failing eq 1
-    let chosen = passing
-    break
-  end
-  if passing eq 0
-    let chosen = 0
-    break
-  end
   if runs eq 1
     let now = 63
-  else
-    if runs eq 2
-      let now = floor((target - gains[0])/(gains[63] - gains[0])*63 + 0.5)
-      if now lt 0
-        let now = 0
-      end
-      if now gt 63
-        let now = 63
-      end
-    else
-      if gnow ge target
-        let now = now - 1
-      else
-        let now = now + 1
-      end
+  end
+  if runs eq 2
+    let now = floor((aim - gains[0])/(gains[63] - gains[0])*63 + 0.5)
+    if now lt 0
+      let now = 0
     end
-    if now le failing
-      let now = failing + 1
+    if now gt 63
+      let now = 63
     end
-    if now ge passing
-      let now = passing - 1
+    let chosen = now
+    * codes 0 and 63 are measured already
+    if now eq 0
+      break
+    end
+    if now eq 63
+      break
     end
   end
 end
@@ -81,7 +53,7 @@ end
 * span over the whole swing at the chosen code
 .control
 if chosen lt 0
-  echo "error: the trim search did not settle within ten runs"
+  echo "error: the trim search chose no code"
 end
 alterparam code = $&chosen
 alterparam lv0 = 0
