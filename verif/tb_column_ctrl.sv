@@ -86,7 +86,12 @@ module tb_column_ctrl;
         int second = -1;
         int ties = 0;
         for (int p = 0; p < 10; p++) begin
-            int distance = $countones(value ^ ring_state(p));
+            logic [4:0] difference;
+            int distance;
+            // Icarus can count stale bits above a function's result inside $countones, so the
+            // difference is stored at its own width first
+            difference = value ^ ring_state(p);
+            distance = $countones(difference);
             if (distance < best_distance) begin
                 best_distance = distance;
                 first = p;
@@ -256,6 +261,21 @@ module tb_column_ctrl;
         trim_in = ~value;
     endtask
 
+    // a trim write at a set cycle of the row that runs
+    int         write_cycle = -1;
+    logic [5:0] write_value;
+
+    always @(negedge clk)
+        if (write_cycle >= 0 && row_cycle == write_cycle) begin
+            check(psel === 1'b1, "trim written in the middle of a row");
+            trim_in = write_value;
+            trim_load = 1'b1;
+            @(negedge clk);
+            trim_load = 1'b0;
+            trim_in = ~write_value;
+            write_cycle = -1;
+        end
+
     // result check
     always @(posedge clk)
         if (valid) begin
@@ -409,18 +429,11 @@ module tb_column_ctrl;
         // a trim write in the middle of a row
         check(trim == 6'd42, "trim taken at row start");
         clock_delay = 0.5;
-        fork
-            run_row(180, 2.5, 7.5, 200, 3.5, 1.5, 1'b0);
-            begin
-                repeat (60) @(posedge clk);
-                check(psel === 1'b1, "trim written in the middle of a row");
-                write_trim(6'd7);
-                repeat (50) @(posedge clk);
-                #1;
-                check(trim == 6'd42, "trim kept to the end of its row");
-            end
-        join
+        write_cycle = 60;
+        write_value = 6'd7;
+        run_row(180, 2.5, 7.5, 200, 3.5, 1.5, 1'b0);
         row++;
+        check(write_cycle < 0 && trim == 6'd42, "trim kept to the end of its row");
         run_row(180, 2.5, 7.5, 200, 3.5, 1.5, 1'b0);
         row++;
         check(trim == 6'd7, "trim written in a row taken at the next row start");
