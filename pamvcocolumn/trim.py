@@ -205,6 +205,11 @@ def read_record(path):
 
 
 # test rows in ngspice
+ROW_SAVE = """.control
+* the row's own save list holds no trim bits
+save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+.endc
+"""
 ROW_CHECK = """.control
 * trim bits and column step of the row, to show that the deck ran at the code and levels asked for
 let half_level = v(half)[0]
@@ -231,7 +236,7 @@ def row_template(header, netlist, folder):
              f'.include "{header}"', f'.include "{netlist}"',
              spicerun.expand(spicerun.ROOT / "benches" / "column_row.inc", folder),
              ".param testmode=1 code={trim_code} vtest_low={lower_v:.6f} vtest_high={higher_v:.6f}",
-             spicerun.expand(spicerun.ROOT / "benches" / "column_row.ctl", folder),
+             ROW_SAVE, spicerun.expand(spicerun.ROOT / "benches" / "column_row.ctl", folder),
              ROW_CHECK, ".end", ""]
     return "\n".join(part if "{trim_code" in part else part.replace("{", "{{").replace("}", "}}")
                      for part in parts)
