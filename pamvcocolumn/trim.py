@@ -308,7 +308,9 @@ def kit_files(folder, corner="tt"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text("\n".join(header))
     (folder / "netlist.spice").write_text("\n".join(netlist) + "\n")
+    # the kit's init finds its models through $PDK, which the caller may not set
     init = (pdk / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    init = init.replace("$PDK_ROOT/$PDK", str(pdk)).replace("$PDK_ROOT/ihp-sg13g2", str(pdk))
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     return folder / "header.spice", folder / "netlist.spice"
 
