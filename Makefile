@@ -80,6 +80,10 @@ deps:
 column: netlist rtl layout
 	signoff sim $(SIGNOFF) column --corner tt --at swing=0,0.25,0.475 --out build/column | grep -E 'swing|code|not a sign-off'
 
+# production trim of the column at typical through its test input, with its record
+trim: netlist rtl layout
+	$(PYTHON) -m pamvcocolumn.trim --folder build/trim
+
 # each block's shortest bench at the crossings of the ranges, outside CI, into doc/crossings.rst
 crossings: netlist rtl
 	$(PYTHON) -m pamvcocolumn.crossings

@@ -27,6 +27,14 @@ meas tran col_reset avg v(col) from=2125n to=3285n
 let swing_mv = (col_reset - col_signal)*1e3
 let code_error_lsb = code - 8 - 2.0*swing_mv
 
+* the tester's step against the column's, and the current it supplies in the signal window
+* in test mode the sink is off, so this current is the sink's leakage and the switch's
+meas tran vtest_signal avg v(vtest) from=645n to=1805n
+meas tran vtest_reset avg v(vtest) from=2125n to=3285n
+let vtest_step_mv = (vtest_reset - vtest_signal)*1e3
+meas tran tester_current avg i(vtester) from=645n to=1805n
+let tester_current_na = -tester_current*1e9
+
 * reset level of vg at the moment drst falls, before the switch opens
 meas tran drst_fall when v(drst)=v(half) fall=1
 meas tran vg_at_drst find v(xcol.vg) when v(drst)=v(half) fall=1
@@ -44,4 +52,5 @@ let core_uw = -core_current*vdd_level*1e6
 let pixel_uw = -(pixel_current*vddpix_level + reset_current*vrst_level)*1e6
 let total_uw = core_uw + pixel_uw
 print code swing_mv code_error_lsb vg_reset_residue_mv core_uw pixel_uw total_uw
+print vtest_step_mv tester_current_na
 .endc

@@ -39,6 +39,7 @@ def main():
 
     row = pixel_row(header, netlist, code, folder)
     error = row["code"] - trim.PEDESTAL - TARGET_CODES_PER_MV * row["swing_mv"]
+    print("\n".join(rows.report()))
     print(f"nominal_gain = {gain:.6g}")
     print(f"trim_code = {code}")
     print(f"predicted_gain_error_pct = {(predicted / TARGET_CODES_PER_MV - 1) * 100:.6g}")

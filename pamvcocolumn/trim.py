@@ -268,14 +268,24 @@ class SpiceRows:
         self.folder.mkdir(parents=True, exist_ok=True)
         # ngspice runs in the folder, so the includes take whole paths
         self.template = row_template(Path(header).resolve(), Path(netlist).resolve(), self.folder)
+        self.printed = {}
 
     def __call__(self, trim_code, lower_v, higher_v):
         if lower_v >= higher_v:
             raise TrimError(f"descending test levels {lower_v} V then {higher_v} V")
         name = f"row_{trim_code}_{round((higher_v - lower_v) * 1e3)}mv"
         text = self.template.format(trim_code=trim_code, lower_v=lower_v, higher_v=higher_v)
-        values = spicerun.run(name, text, self.folder, ["code", "trim_read", "swing_mv"])
+        values = spicerun.run(name, text, self.folder, ["code", "trim_read", "swing_mv", "vtest_step_mv",
+                                                         "tester_current_na"])
+        self.printed[(trim_code, lower_v, higher_v)] = values
         return read_row(values, trim_code, lower_v, higher_v)
+
+    def report(self):
+        """Each row's column step against the tester's, and the current that the tester supplied."""
+        return [f"row at trim code {code}, {lower:.3f} V then {higher:.3f} V: column step {values['swing_mv']:.2f} mV "
+                f"for a vtest step of {values['vtest_step_mv']:.2f} mV, tester current "
+                f"{values['tester_current_na']:.2f} nA in the signal window"
+                for (code, lower, higher), values in sorted(self.printed.items())]
 
 
 # header and netlist of make trim, outside signoff
@@ -333,8 +343,8 @@ def main(argv=None):
     ratio = unit_ratio(Path(netlist).read_text())
 
     with ThreadPoolExecutor(PROCESSES) as pool:
-        record = trim(SpiceRows(header, netlist, folder), options.corner, ratio, options.first_code,
-                      mapper=pool.map)
+        rows = SpiceRows(header, netlist, folder)
+        record = trim(rows, options.corner, ratio, options.first_code, mapper=pool.map)
     path = Path(options.record) if options.record else folder / "trim_record.json"
     write_record(record, path)
     read_record(path)
@@ -342,6 +352,7 @@ def main(argv=None):
     for entry in record["rows"]:
         print(f"row at trim code {entry['trim_code']}: {entry['lower_v']:.3f} V then {entry['higher_v']:.3f} V, "
               f"code {entry['code']}")
+    print("\n".join(rows.report()))
     print(f"unit_ratio = {ratio:.6g}")
     print(f"first_gain = {record['gains'][0]['gain']:.6g}")
     print(f"predicted_gain = {record['predicted_gain']:.6g}")

@@ -206,11 +206,14 @@ def test_a_garbled_ngspice_output_fails(tmp_path, monkeypatch, output):
 
 
 def test_a_good_ngspice_output_reads(tmp_path, monkeypatch):
-    programs = fake_ngspice(tmp_path / "bin", "code = 2.2e+02\ntrim_read = 25\nswing_mv = 105.8\n")
+    programs = fake_ngspice(tmp_path / "bin", "code = 2.2e+02\ntrim_read = 25\nswing_mv = 105.8\n"
+                                              "vtest_step_mv = 106.0\ntester_current_na = 0.4\n")
     monkeypatch.setenv("PATH", f"{programs}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.chdir(tmp_path)
     rows = trim.SpiceRows("header.spice", "netlist.spice", "run")
     assert rows(25, 0.964, 1.07) == 220
+    assert rows.report() == ["row at trim code 25, 0.964 V then 1.070 V: column step 105.80 mV for a vtest step "
+                             "of 106.00 mV, tester current 0.40 nA in the signal window"]
     deck = (tmp_path / "run" / "row_25_106mv.sp").read_text()
     assert ".param testmode=1 code=25 vtest_low=0.964000 vtest_high=1.070000" in deck
     assert f'.include "{tmp_path / "header.spice"}"' in deck
@@ -228,6 +231,7 @@ deck = open(sys.argv[-1]).read()
 code, low, high = re.search(r"code=(\\d+) vtest_low=(\\S+) vtest_high=(\\S+)", deck).groups()
 step = (float(high) - float(low)) * 1e3
 print(f"code = {{8 + round(1.9 * step)}}\\ntrim_read = {{code}}\\nswing_mv = {{step}}")
+print(f"vtest_step_mv = {{step}}\\ntester_current_na = 0.4")
 """)
     program.chmod(program.stat().st_mode | stat.S_IXUSR)
     monkeypatch.setenv("PATH", f"{programs}{os.pathsep}{os.environ['PATH']}")
