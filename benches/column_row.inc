@@ -86,10 +86,13 @@ xph3buf2 ph3_logic ph3_n vdd_drv 0 sg13g2_inv_1
 xph4buf1 ph4_n ph4 vdd_drv 0 sg13g2_inv_1
 xph4buf2 ph4_logic ph4_n vdd_drv 0 sg13g2_inv_1
 
-* row driver; the shutter pulse resets the photodiode before its exposure, as an earlier row would
-vshutter shutter 0 pwl(0 0 20n 0 {20n+tedge} {vdd} 180n {vdd} {180n+tedge} 0)
+* row driver; the shutter resets the photodiode before its exposure with the pixel selected, in the reset
+* cycles of the row then read, and deselects it a cycle after its reset ends, as the sensor's row driver does
+vshutter shutter 0 pwl(0 0 10n 0 {10n+tedge} {vdd} 170n {vdd} {170n+tedge} 0)
+vshutter_select shutter_select 0 pwl(0 0 10n 0 {10n+tedge} {vdd*(1-testmode)} 190n {vdd*(1-testmode)} {190n+tedge} 0)
 xshutter prst_row prst shutter vdd_drv 0 sg13g2_or2_1
-xrow psel prst_row sel rst vdd_drv vddpix_drv 0 row_driver
+xshutter_select psel_row psel shutter_select vdd_drv 0 sg13g2_or2_1
+xrow psel_row prst_row sel rst vdd_drv vddpix_drv 0 row_driver
 .include $ROOT/spice/row_driver.spice
 
 * pixel's photodiode, exposed between the shutter and the row
@@ -97,14 +100,22 @@ xpd pd 0 photodiode cpd={cpd} iph={iph} t_on={t_on} t_off={t_off}
 .include $ROOT/spice/photodiode.spice
 .ic v(pd)={vrst}
 
-* preceding row: a dark pixel of the row before holds the column at its reset level until this row
-* starts, as in a sensor's back-to-back rows
-vprevious previous_src 0 pwl(0 {vddpix*(1-testmode)} {trow} {vddpix*(1-testmode)} {trow+1n} 0)
-rprevious previous_src sel_previous 1k
-vprevious_reset rst_previous 0 0
+* another row's dark pixel: the row read before this one, which holds the column at its reset level until
+* this row starts and is in its own reset during this pixel's shutter, then the shutter row of a later frame
+* in this row's reset cycles; its reset line follows this pixel's, as the row driver pulses both together
+vprevious previous_src 0 pwl(0 {vdd*(1-testmode)} {trow} {vdd*(1-testmode)} {trow+tedge} 0
++ {trow+76*tclk} 0 {trow+76*tclk+tedge} {vdd*(1-testmode)} {trow+85*tclk} {vdd*(1-testmode)} {trow+85*tclk+tedge} 0)
+rprevious previous_src psel_previous 1k
+cprevious psel_previous 0 5f
+xprevious_row psel_previous prst_row sel_previous rst_previous vdd_drv vddpix_drv 0 row_driver
 xprevious pd_previous col rst_previous sel_previous vrst vddpix 0 pixel
 cpd_previous pd_previous 0 {cpd}
 .ic v(pd_previous)={vrst}
+
+* the column starts below the followers' level: the logic's outputs start high, so the sink is off at the
+* operating point, and a column left above that level would slew down at 8 uA through the shutter, which
+* then ends with the followers cut off and reads as a dark offset
+.ic v(col)={vrst-1.05}
 
 * references and tester
 irefcol vddpix iref_col {iref_col}

@@ -1,9 +1,9 @@
-* pixel: hard reset against the photodiode's history, column levels against the sink's headroom, follower gain
+* pixel: hard reset against the photodiode's history, dark level, column levels against the sink's headroom, follower gain
 
 .param vrst=2.0 iref_col=2u
 .param tclk=20n tedge=100p
-* the pixel's previous readout ends at t_deselect, then another row holds the column until this row starts at trow
-.param t_reset=100n t_deselect=600n trow=1.8u
+* the row before is read until this row starts at trow; its own reset at t_reset is this pixel's shutter
+.param t_reset=100n trow=1.8u
 .param t_on=700n t_off=1.6u drop=0
 .param iph={drop*14.5f/(t_off-t_on)}
 .csparam vrst={vrst}
@@ -15,14 +15,18 @@ vpixel vddpix_pixel 0 {vddpix}
 vvrst vrst 0 {vrst}
 vvdd vdd 0 {vdd}
 
-* row lines: this pixel's previous readout with its reset, another row and its reset, then this row
-vsel psel_src 0 pwl(0 {vdd} {t_deselect} {vdd} {t_deselect+tedge} 0
+* row lines as the row driver sets them: a shutter row is selected with its reset, in the read row's reset
+* cycles, and deselected a cycle after its reset ends, so that its follower is on when its reset ends
+vsel psel_src 0 pwl(0 0 {t_reset} 0 {t_reset+tedge} {vdd} {t_reset+9*tclk} {vdd} {t_reset+9*tclk+tedge} 0
 + {trow} 0 {trow+tedge} {vdd} {trow+150*tclk} {vdd} {trow+150*tclk+tedge} 0)
 vrstrow prst_src 0 pwl(0 0 {t_reset} 0 {t_reset+tedge} {vdd} {t_reset+8*tclk} {vdd} {t_reset+8*tclk+tedge} 0
 + {trow+76*tclk} 0 {trow+76*tclk+tedge} {vdd} {trow+84*tclk} {vdd} {trow+84*tclk+tedge} 0)
-vselprev psel_prev_src 0 pwl(0 0 {t_deselect} 0 {t_deselect+tedge} {vdd} {trow} {vdd} {trow+tedge} 0)
-vrstprev prst_prev_src 0 pwl(0 0 {t_deselect+t_reset} 0 {t_deselect+t_reset+tedge} {vdd}
-+ {t_deselect+t_reset+8*tclk} {vdd} {t_deselect+t_reset+8*tclk+tedge} 0)
+
+* the other row: read before this row, then the shutter row during this row's own reset
+vselprev psel_prev_src 0 pwl(0 {vdd} {trow} {vdd} {trow+tedge} 0
++ {trow+76*tclk} 0 {trow+76*tclk+tedge} {vdd} {trow+85*tclk} {vdd} {trow+85*tclk+tedge} 0)
+vrstprev prst_prev_src 0 pwl(0 0 {t_reset} 0 {t_reset+tedge} {vdd} {t_reset+8*tclk} {vdd} {t_reset+8*tclk+tedge} 0
++ {trow+76*tclk} 0 {trow+76*tclk+tedge} {vdd} {trow+84*tclk} {vdd} {trow+84*tclk+tedge} 0)
 rsel psel_src psel 1k
 rrstrow prst_src prst 1k
 rselprev psel_prev_src psel_prev 1k
@@ -61,6 +65,7 @@ xprobe probe_drain probe_gate probe_source 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=
 .control
 shell 'date +%s.%N > start_time'
 save v(pd) v(col) i(vpixel)
+let pd_select = vector(2)
 let pd_signal = vector(2)
 let col_signal = vector(2)
 let pd_reset = vector(2)
@@ -74,7 +79,8 @@ while k lt 2
   reset
   tran 100p 4.8u 0 1n
 
-  * cycle 74.5, 88.5 and 148.5 of the row, which starts at 1.8 us
+  * 10 ns before the row, then cycle 74.5, 88.5 and 148.5 of the row, which starts at 1.8 us
+  meas tran pd_before_select find v(pd) at=1.79u
   meas tran pd_at_signal find v(pd) at=3.29u
   meas tran col_at_signal find v(col) at=3.29u
   meas tran pd_at_reset find v(pd) at=3.57u
@@ -89,6 +95,7 @@ while k lt 2
   set value4 = $&col_at_reset
   set value5 = $&follower_signal
   set value6 = $&follower_reset
+  set value7 = $&pd_before_select
   setplot const
   let pd_signal[k] = $value1
   let col_signal[k] = $value2
@@ -96,6 +103,7 @@ while k lt 2
   let col_reset[k] = $value4
   let current_signal[k] = -$value5
   let current_reset[k] = -$value6
+  let pd_select[k] = $value7
   let k = k + 1
 end
 
@@ -116,6 +124,7 @@ let reset_lag_mv = (pd_reset[0] - pd_reset[1])*1e3
 let start_step_mv = (pd_signal[0] - pd_signal[1])*1e3
 let col_reset_v = col_reset[0]
 let col_dark_v = col_signal[0]
+let select_step_mv = (pd_select[0] - pd_signal[0])*1e3
 let col_bright_v = col_signal[1]
 let dark_swing_mv = (col_reset[0] - col_signal[0])*1e3
 let col_full_scale_v = col_reset_v - 0.5
@@ -125,6 +134,7 @@ let sink_ua_reset = current_reset[0]*1e6
 let sink_ua_bright = current_signal[1]*1e6
 let sink_current_ratio = current_signal[1]/current_reset[0]
 print vrst_v reset_threshold_v reset_margin_mv pd_reset_v reset_lag_mv start_step_mv
-print col_reset_v col_dark_v col_bright_v col_full_scale_v dark_swing_mv sink_headroom_mv
+print col_reset_v col_dark_v col_bright_v col_full_scale_v sink_headroom_mv
+print select_step_mv dark_swing_mv
 print follower_gain sink_ua_reset sink_ua_bright sink_current_ratio
 .endc
