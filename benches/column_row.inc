@@ -8,9 +8,9 @@
 .param vtest_low=1.0 vtest_high=1.25 vrst=2.0
 .param tclk=20n trow={tclk*15.5} tedge=100p
 .param cpd=10f t_on=190n t_off=290n
-* the column falls by about iph (t_off - t_on) / 12.3 fF: the 10 fF diode with the pixel's own devices,
-* over the follower's gain, as a mid-scale row at tt gave it; every bench measures the swing it gets
-.param iph={swing*12.3f/(t_off-t_on)}
+* the column falls by about iph (t_off - t_on) / 17.3 fF: the 10 fF diode with the pixel's own devices,
+* over the follower's gain, as a row at 0.475 at tt gave it; every bench measures the swing it gets
+.param iph={swing*17.3f/(t_off-t_on)}
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
 .param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}

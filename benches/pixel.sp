@@ -22,31 +22,41 @@ vsel psel_src 0 pwl(0 0 {t_reset} 0 {t_reset+tedge} {vdd} {t_reset+9*tclk} {vdd}
 vrstrow prst_src 0 pwl(0 0 {t_reset} 0 {t_reset+tedge} {vdd} {t_reset+8*tclk} {vdd} {t_reset+8*tclk+tedge} 0
 + {trow+76*tclk} 0 {trow+76*tclk+tedge} {vdd} {trow+84*tclk} {vdd} {trow+84*tclk+tedge} 0)
 
-* the other row: read before this row, then the shutter row during this row's own reset
-vselprev psel_prev_src 0 pwl(0 {vdd} {trow} {vdd} {trow+tedge} 0
-+ {trow+76*tclk} 0 {trow+76*tclk+tedge} {vdd} {trow+85*tclk} {vdd} {trow+85*tclk+tedge} 0)
-vrstprev prst_prev_src 0 pwl(0 0 {t_reset} 0 {t_reset+tedge} {vdd} {t_reset+8*tclk} {vdd} {t_reset+8*tclk+tedge} 0
-+ {trow+76*tclk} 0 {trow+76*tclk+tedge} {vdd} {trow+84*tclk} {vdd} {trow+84*tclk+tedge} 0)
+* the row read before this one, in its own reset during this pixel's shutter, and the shutter row of a
+* later frame, in this row's reset cycles; two pixels, so that mismatch samples see both
+vselprev psel_prev_src 0 pwl(0 {vdd} {trow} {vdd} {trow+tedge} 0)
+vrstprev prst_prev_src 0 pwl(0 0 {t_reset} 0 {t_reset+tedge} {vdd} {t_reset+8*tclk} {vdd} {t_reset+8*tclk+tedge} 0)
+vselshutter psel_shutter_src 0 pwl(0 0 {trow+76*tclk} 0 {trow+76*tclk+tedge} {vdd}
++ {trow+85*tclk} {vdd} {trow+85*tclk+tedge} 0)
+vrstshutter prst_shutter_src 0 pwl(0 0 {trow+76*tclk} 0 {trow+76*tclk+tedge} {vdd}
++ {trow+84*tclk} {vdd} {trow+84*tclk+tedge} 0)
 rsel psel_src psel 1k
 rrstrow prst_src prst 1k
 rselprev psel_prev_src psel_prev 1k
 rrstprev prst_prev_src prst_prev 1k
+rselshutter psel_shutter_src psel_shutter 1k
+rrstshutter prst_shutter_src prst_shutter 1k
 xrow psel prst sel rst vdd vddpix 0 row_driver
 xrowprev psel_prev prst_prev sel_prev rst_prev vdd vddpix 0 row_driver
+xrowshutter psel_shutter prst_shutter sel_shutter rst_shutter vdd vddpix 0 row_driver
 .include $ROOT/spice/row_driver.spice
 * the rest of each row line, other columns' pixels
 csel sel 0 100f
 crst rst 0 100f
 cselprev sel_prev 0 100f
 crstprev rst_prev 0 100f
+cselshutter sel_shutter 0 100f
+crstshutter rst_shutter 0 100f
 
-* pixel under test, exposed while the other row is read, and the other row's pixel in the dark
+* pixel under test, exposed while the previous row is read, and the other rows' pixels in the dark
 xpixel pd col rst sel vrst vddpix_pixel 0 pixel
 xpd pd 0 photodiode iph={iph} t_on={t_on} t_off={t_off}
 xprev pd_prev col rst_prev sel_prev vrst vddpix 0 pixel
 xpdprev pd_prev 0 photodiode
+xshutter pd_shutter col rst_shutter sel_shutter vrst vddpix 0 pixel
+xpdshutter pd_shutter 0 photodiode
 .include $ROOT/spice/photodiode.spice
-.ic v(pd)={vrst-0.5} v(pd_prev)={vrst-0.5}
+.ic v(pd)={vrst-0.5} v(pd_prev)={vrst-0.5} v(pd_shutter)={vrst-0.5}
 
 * column: sink, wire and its reference
 ven en_src 0 {vdd}

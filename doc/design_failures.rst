@@ -105,8 +105,36 @@ With the reset switch open, ``vg`` has no DC path, and ngspice fell back to its 
 
 Dark level from the select step
 -------------------------------
-With the hard reset and the column held at the preceding row's reset level, a dark row at tt still read 226, a column swing of 108.7 mV (``make column``, schematic). The step is not the column's start level. While a pixel is not selected, the source node between its follower and its select device floats and charges through the follower's subthreshold current to within a few hundred millivolts of the photodiode. When ``sel`` rises, that node falls to the column level and pulls the photodiode down through the 6 um follower's gate-source and overlap capacitance, by 95 mV in the same deck (1.973 V before the edge, 1.878 V after). The row's own reset then runs with the follower on, so the reset level never sees the step and the difference keeps it. The pixel bench, whose pixel is deselected only 1.2 us before its row, shows no such step, because its source node has not yet charged up; a frame of milliseconds charges it, which the column deck's operating point represents. The dark level stays open. A narrower follower reduces the overlap share but slows the column's settling, which needed the 6 um device, so the fix needs both figures together.
+With the hard reset and the column held at the preceding row's reset level, a dark row at tt still read 226, a column swing of 108.7 mV (``make column``, schematic). The step is not the column's start level. While a pixel is not selected, the source node between its follower and its select device floats and charges through the follower's subthreshold current to within a few hundred millivolts of the photodiode. When ``sel`` rises, that node falls to the column level and pulls the photodiode down through the 6 um follower's gate-source and overlap capacitance, by 95 mV in the same deck (1.973 V before the edge, 1.878 V after). The shutter reset ran with ``sel`` low and never saw that step, while the row's own reset runs with the follower on, so the difference kept it. A narrower follower reduces the overlap share but slows the column's settling, which needed the 6 um device, and the step would have to shrink about fortyfold to fit 4 codes, so sizing was not tried.
+
+The photodiode's charge is fixed once its reset ends, and the follower's gate charge depends only on its terminal voltages. The step therefore cancels when both resets of a pixel end in the same follower state, whatever the source node does in between. The row driver now selects the shutter row together with its reset, in the reset cycles of the row being read, and deselects it a cycle after the reset ends (cycle 85), so every pixel ends its shutter and its row reset with its follower on and one other reset pixel beside it on the column. The pixel bench was rebuilt in that timing and prints the dark column swing as row ``pixel_dark`` (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dark swing
+     - Photodiode step at ``sel``
+     - Sink headroom
+   * - tt
+     - 0.01 mV
+     - 83.9 mV
+     - 108.6 mV
+   * - ss_cold
+     - 0.004 mV
+     - 74.9 mV
+     - 41.0 mV
+   * - ff_hot
+     - 0.01 mV
+     - 95.5 mV
+     - 182.3 mV
+
+The same bench with the shutter's ``sel`` held low read 70.1 mV of dark swing at tt, with a step of 101.2 mV. Lag stays at 0 mV at all three corners and the follower's gain at 0.834 to 0.838. The two followers share the sink's 8 uA until the shutter row is deselected, which leaves the photodiode about 15 mV lower than a reset alone and cost 13.6 mV of sink headroom at tt and 12.6 mV at ss_cold.
+
+In the column deck the first shutter in this timing (``rst`` from 20 to 180 ns, ``sel`` until 200 ns) read 22 at tt, a swing of 6.2 mV. The logic's outputs start high, so the sink is off at the operating point and the column started at 1.66 V. It slewed down at 8 uA until about 195 ns, and the shutter's reset ended with both followers cut off and the column at 1.155 V instead of 1.134 V. A shutter moved to 110 to 270 ns read 11 (swing -0.04 mV) but overlapped the exposure. The deck now starts the column 1.05 V below ``vrst`` with an initial condition, the followers pull it up to their level within 40 ns, and the shutter runs from 10 to 170 ns with ``sel`` until 190 ns. A dark row reads 10 at tt, ss_cold and ff_hot (swing -0.06, -0.05 and +0.08 mV), ``signoff sim`` bench ``column`` at swing 0, schematic. The 2 codes left at zero swing come from the conversion, not from the pixel. The deck's photocurrent had been scaled so that a mid-scale row gave 0.25 V of column swing with the step included, and without the step a row at 0.475 gave only 338.2 mV. The photocurrent now delivers 17.3 fC per volt of column swing, and the rows at 0.25 and 0.475 read 511 (250.8 mV) and 959 (473.9 mV) at tt, with no clipping.
+
+The cancellation assumes that the pixels sharing a reset match. In the pixel bench at tt, a threshold shift of +10 mV or -10 mV on the other pixel's follower (a source in series with its gate) during the shutter alone moved the dark swing by -1.43 mV or +1.48 mV, about 0.15 mV of column per mV of threshold difference between the two rows that share a pixel's resets. That offset is fixed for a pair of rows at a given exposure, so it appears as row-wise fixed pattern. The pixel bench has a separate pixel for each of the two rows, and over 20 mismatch samples at tt the dark swing spans -1.5 to +1.21 mV (sigma 0.74 mV, about 1.5 codes), inside the 2 mV of ``pixel_dark`` in every sample but not at three sigma. Resetting each shutter row alone in cycles where the read row is deselected would remove it, but needs a change to the row timing of the conversion control and was not tried.
 
 Photodiode history in the column deck
 -------------------------------------
-The first column deck with a hard reset started the photodiode 0.6 V low to stand for a full-scale previous frame, and read a dark row 56 codes apart from one that started at the reset level. The difference came from the follower's floating source node, which the operating point set from the low photodiode and which the 160 ns shutter could not recharge, while in a sensor the previous frame's own row reset and the frame time set that node whatever the frame held. The column deck no longer takes a history; lag is the pixel bench's row ``pixel_lag``, which runs the pixel's previous readout and reset before its row.
+The first column deck with a hard reset started the photodiode 0.6 V low to stand for a full-scale previous frame, and read a dark row 56 codes apart from one that started at the reset level. The difference came from the follower's floating source node, which the operating point set from the low photodiode and which the 160 ns shutter could not recharge, while in a sensor the previous frame's own row reset and the frame time set that node whatever the frame held. The column deck no longer takes a history; lag is the pixel bench's row ``pixel_lag``, which runs the pixel's shutter, from a photodiode 0.5 V low, before its row.

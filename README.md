@@ -15,13 +15,24 @@ The pixel's source follower drives the VCO's source-degenerated input transistor
    column_ctrl (SystemVerilog, d_cosim in the benches): clk, row_start, ring_clk, ph[4:0] -> code[9:0], valid
 ```
 
+## Row driver
+
+The row driver lies outside the macro, and the benches stand for it with `row_driver`. Besides the read row's `sel` (cycles 0 to 149) and `rst` (cycles 76 to 83), it drives the shutter row of the rolling shutter in the read row's reset cycles:
+
+| Line of the shutter row | Rises | Falls |
+|---|---|---|
+| `rst` | cycle 76, with the read row's `rst` | cycle 84, with the read row's `rst` |
+| `sel` | cycle 76 | cycle 85, after `rst` and before the reset window opens at cycle 89 |
+
+While a pixel is deselected, its follower's source node floats up towards the photodiode. When `sel` rises, that node falls to the column and the follower's channel takes its charge from the photodiode, which drops by 75 to 96 mV (`pixel`, schematic, ss_cold to ff_hot). A shutter made with `sel` low never sees that drop while the row's own reset does, so a dark row read 226 codes. With the shutter row selected, both resets of a pixel end with its follower on and one other reset pixel on the column, and the drop cancels in the difference. The two followers share the sink's current until the shutter row is deselected, so the column steps down by about 40 mV at cycle 85 and lies within 3 mV of its final level at cycle 88.5, and the reset level lies about 14 mV lower than that of a pixel reset alone (`pixel`, tt). A threshold difference between the rows that share a pixel's two resets moves its dark level by about 0.15 mV of column swing per mV (`pixel`, tt), a fixed offset for each pair of rows.
+
 ## Results
 
 Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, no layout yet) in ngspice at the typical corner (tt, 1.2 V, 3.3 V pixel supply, 27 C), unless its row says otherwise. Each names the `signoff sim` bench that made it. Nothing here comes from an extracted layout or from the Python model, which is not built yet. The open items are listed in `signoff/pending`.
 
 | Row of the specification | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| convert_typical: mid-scale code against 2.0 codes/mV x column swing, code 25 | +-25 LSB | +0.08 LSB (code 551 for a 271.5 mV swing) | `column`, tt |
+| convert_typical: mid-scale code against 2.0 codes/mV x column swing, code 25 | +-25 LSB | +1.34 LSB (code 511 for a 250.8 mV swing) | `column`, tt |
 | gain_error: gain after the trim search | +-1% | +0.29% (code 24) at tt, +0.06% (code 43) at ff_hot; about -6.5% at ss_cold, out of the bank's reach | `trim`, each corner |
 | gain_mismatch: 20 fixed-seed mismatch samples | +-1% | +0.06% to +0.76% | `trim`, tt |
 | trim_coverage | >= 0% | 17.0% at tt, 14.0% at ff_hot, about -6.5% at ss_cold | `trim`, each corner |
@@ -32,12 +43,12 @@ Every figure below comes from the schematic (xschem netlists with junction areas
 | vi_stability | >= 60 deg | 84.4 deg worst (ss_cold, top of the swing) | `vi_loop`, each corner |
 | vco_startup | <= 200 ns | 79 ns at tt, 76 ns at ss_cold, 75 ns at ff_hot | `vco_start`, each corner |
 | read_noise at 85 C, estimate from .noise without the ring's jitter | <= 500 uV (stretch 350) | 381 uV at tt, 403 at ss_cold, 359 at ff_hot | `noise`, each corner |
-| power_transistor, both supplies over one row | <= 160 uW | 98.8 uW (core 61.9, pixel supply 36.9) | `power`, tt |
+| power_transistor, both supplies over one row | <= 160 uW | 94.2 uW (core 61.0, pixel supply 33.2) | `column`, tt, swing 0.25 |
 | model_agreement, straight-line stand-in for the model | +-4 LSB | -1.6, -5.4 and -6.3 LSB at tt; up to -20 LSB at ff_hot | `agreement`, each corner |
 
-Not run yet, because their parts are not built: `convert` (production trim), `logic_bench`, `logic_reset`, the flow's slack, routing and `logic_power`, and the goal `column_power_uw`. The reset residue of `vg` when `drst` falls is 0.47 mV at tt (`column`).
+Not run yet, because their parts are not built: `convert` (production trim), `logic_bench`, `logic_reset`, the flow's slack, routing and `logic_power`, and the goal `column_power_uw`. The reset residue of `vg` when `drst` falls is 0.79 mV at tt (`column`, swing 0.25).
 
-A row of the column without light still shows about 80 mV of column swing at tt. The pixel's reset is soft, so the row's own reset continues the photodiode's slow approach where the shutter's reset left it, and the code follows that measured swing.
+A dark row reads 10 at tt, ss_cold and ff_hot (column swing -0.06, -0.05 and +0.08 mV; `column` at swing 0), against the pedestal of 8. The 2 codes come from the conversion at zero swing. Row `pixel_dark` of the `pixel` bench, the dark column swing with the row driver's shutter timing, is 0.01 mV at tt, 0.004 mV at ss_cold and 0.01 mV at ff_hot, and spans -1.5 to +1.21 mV (sigma 0.74 mV) over 20 mismatch samples at tt. A row at swing 0.475 reads 959 for a 473.9 mV column swing (`column`, tt), so the full swing does not clip.
 
 Each bench prints its own run time as `runtime_s`. In one whole `signoff run` on 8 cores, with eight runs in parallel, one run of each took:
 
