@@ -131,7 +131,7 @@ The photodiode's charge is fixed once its reset ends, and the follower's gate ch
 
 The same bench with the shutter's ``sel`` held low read 70.1 mV of dark swing at tt, with a step of 101.2 mV. Lag stays at 0 mV at all three corners and the follower's gain at 0.834 to 0.838. The two followers share the sink's 8 uA until the shutter row is deselected, which leaves the photodiode about 15 mV lower than a reset alone and cost 13.6 mV of sink headroom at tt and 12.6 mV at ss_cold.
 
-In the column deck the first shutter in this timing (``rst`` from 20 to 180 ns, ``sel`` until 200 ns) read 22 at tt, a swing of 6.2 mV. The logic's outputs start high, so the sink is off at the operating point and the column started at 1.66 V. It slewed down at 8 uA until about 195 ns, and the shutter's reset ended with both followers cut off and the column at 1.155 V instead of 1.134 V. A shutter moved to 110 to 270 ns read 11 (swing -0.04 mV) but overlapped the exposure. The deck now starts the column 1.05 V below ``vrst`` with an initial condition, the followers pull it up to their level within 40 ns, and the shutter runs from 10 to 170 ns with ``sel`` until 190 ns. A dark row reads 10 at tt, ss_cold and ff_hot (swing -0.06, -0.05 and +0.08 mV), ``signoff sim`` bench ``column`` at swing 0, schematic. The 2 codes left at zero swing come from the conversion, not from the pixel. The deck's photocurrent had been scaled so that a mid-scale row gave 0.25 V of column swing with the step included, and without the step a row at 0.475 gave only 338.2 mV. The photocurrent now delivers 17.3 fC per volt of column swing, and the rows at 0.25 and 0.475 read 511 (250.8 mV) and 959 (473.9 mV) at tt, with no clipping.
+In the column deck the first shutter in this timing (``rst`` from 20 to 180 ns, ``sel`` until 200 ns) read 22 at tt, a swing of 6.2 mV. The logic's outputs start high, so the sink is off at the operating point and the column started at 1.66 V. It slewed down at 8 uA until about 195 ns, and the shutter's reset ended with both followers cut off and the column at 1.155 V instead of 1.134 V. A shutter moved to 110 to 270 ns read 11 (swing -0.04 mV) but overlapped the exposure. The deck now starts the column 1.05 V below ``vrst`` with an initial condition, the followers pull it up to their level within 40 ns, and the shutter runs from 10 to 170 ns with ``sel`` until 190 ns. A dark row reads 10 at tt, ss_cold and ff_hot (swing -0.06, -0.05 and +0.08 mV), ``signoff sim`` bench ``column`` at swing 0, schematic. The 2 codes left at zero swing come from the conversion, not from the pixel. The deck's photocurrent had been scaled so that a mid-scale row gave 0.25 V of column swing with the step included, and without the step a row at 0.475 gave only 338.2 mV. The photocurrent now delivers 17.3 fC per volt of column swing, and the rows at 0.25 and 0.475 read 511 (250.8 mV) and 959 (473.9 mV) at tt, with no clipping. At 0.475 the column swings 473.5 mV at ss_cold, down to 0.517 V, and 473.5 mV at ff_hot. These rows read 717 and 832 at the nominal trim code, because the untrimmed gain at those corners lies below that at tt.
 
 The cancellation assumes that the pixels sharing a reset match. In the pixel bench at tt, a threshold shift of +10 mV or -10 mV on the other pixel's follower (a source in series with its gate) during the shutter alone moved the dark swing by -1.43 mV or +1.48 mV, about 0.15 mV of column per mV of threshold difference between the two rows that share a pixel's resets. That offset is fixed for a pair of rows at a given exposure, so it appears as row-wise fixed pattern. The pixel bench has a separate pixel for each of the two rows, and over 20 mismatch samples at tt the dark swing spans -1.5 to +1.21 mV (sigma 0.74 mV, about 1.5 codes), inside the 2 mV of ``pixel_dark`` in every sample but not at three sigma. Resetting each shutter row alone in cycles where the read row is deselected would remove it, but needs a change to the row timing of the conversion control and was not tried.
 
