@@ -53,6 +53,17 @@ def cmim_ff(width_um, length_um):
     return CMIM_AREA_FF_PER_UM2 * width_um * length_um + CMIM_EDGE_FF_PER_UM * 2 * (width_um + length_um)
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value with its scale letter, as netlisters and extractors write it (2.85u, 2.85e-6)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?(?:f|h|s|v|a|ohm)?", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text} is not a SPICE number")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
 def _subcircuit(text, name):
     match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.I | re.M | re.S)
     if not match:
@@ -69,8 +80,8 @@ def _capacitors(text):
             continue
         values = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
         try:
-            width, length = float(values["w"]) * 1e6, float(values["l"]) * 1e6
-            copies = float(values.get("m", "1"))
+            width, length = spice_number(values["w"]) * 1e6, spice_number(values["l"]) * 1e6
+            copies = spice_number(values.get("m", "1"))
         except (KeyError, ValueError):
             raise TrimError(f"cap_cmim without a readable size: {line.strip()}") from None
         found.append(({fields[1].lower(), fields[2].lower()}, copies * cmim_ff(width, length)))

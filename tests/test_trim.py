@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import stat
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -240,3 +241,23 @@ print(f"vtest_step_mv = {{step}}\\ntester_current_na = 0.4")
         gain, entries = trim.measure_gain(rows, 25, mapper=pool.map)
     assert gain == pytest.approx(1.9, abs=1 / 288)
     assert [entry["code"] for entry in entries] == [8 + round(1.9 * 106), 8 + round(1.9 * 394)]
+
+
+@pytest.mark.parametrize("text, value", [("2.85u", 2.85e-6), ("2.85e-6", 2.85e-6), ("1", 1.0), ("3meg", 3e6),
+                                         ("0.5U", 0.5e-6), ("10fF", 10e-15), (".2m", 0.2e-3)])
+def test_spice_numbers_read_with_their_scale(text, value):
+    assert trim.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "u", "2.85x", "w=2.85u", "1e"])
+def test_a_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError):
+        trim.spice_number(text)
+
+
+def test_an_extracted_netlist_gives_the_same_ratio():
+    schematic = open(os.path.join(CASES, "trim_divider_bank.spice")).read()
+    extracted = re.sub(r"([wl])=([0-9.]+)e-6", r"\1=\2u", schematic)
+    extracted = extracted.replace(".subckt divider col vg", ".subckt divider col vg\nXdummy col col cap_cmim l=2.85u w=2.85u", 1)
+    assert extracted != schematic
+    assert trim.unit_ratio(extracted) == pytest.approx(trim.unit_ratio(schematic), rel=1e-12)
