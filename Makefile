@@ -3,7 +3,7 @@ PYTHON ?= python3
 CELLS := pixel col_sink test_switch level_shifter divider trim_bank vco_bias vi_stage vco phase_latch
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 SIGNOFF := signoff/pamvcocolumn.toml
-CONFIGS := $(SIGNOFF) signoff/divider.toml signoff/trim_bank.toml
+CONFIGS := $(SIGNOFF) signoff/divider.toml signoff/trim_bank.toml signoff/vi_stage.toml
 
 .PHONY: all deps netlist rtl stat logic-tb column trim crossings test clean layout pictures
 all: netlist rtl
@@ -21,12 +21,13 @@ clean:
 
 # drawn cells, each in its own folder with the generated devices it uses
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := divider trim_bank
+LAYOUTS := divider trim_bank vi_stage
 
 layout: $(foreach cell,$(LAYOUTS),build/layout/$(cell)/$(cell).mag)
 
 build/layout/divider/divider.mag: layout/divider.tcl layout/draw.tcl
 build/layout/trim_bank/trim_bank.mag: layout/trim_bank.tcl layout/draw.tcl
+build/layout/vi_stage/vi_stage.mag: layout/vi_stage.tcl layout/draw.tcl layout/marker.py
 
 # magic exits 0 after a script error, so its log decides
 build/layout/%.mag:
@@ -40,6 +41,7 @@ pictures: $(LAYOUTS:%=doc/%_layout.png)
 
 doc/divider_layout.png: build/layout/divider/divider.mag
 doc/trim_bank_layout.png: build/layout/trim_bank/trim_bank.mag
+doc/vi_stage_layout.png: build/layout/vi_stage/vi_stage.mag
 
 doc/%_layout.png: layout/snapshot.py layout/gds.tcl
 	cd build/layout/$* && CELL=$* $(MAGIC) $(CURDIR)/layout/gds.tcl </dev/null >gds.log 2>&1

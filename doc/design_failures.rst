@@ -110,3 +110,7 @@ With the hard reset and the column held at the preceding row's reset level, a da
 Photodiode history in the column deck
 -------------------------------------
 The first column deck with a hard reset started the photodiode 0.6 V low to stand for a full-scale previous frame, and read a dark row 56 codes apart from one that started at the reset level. The difference came from the follower's floating source node, which the operating point set from the low photodiode and which the 160 ns shutter could not recharge, while in a sensor the previous frame's own row reset and the frame time set that node whatever the frame held. The column deck no longer takes a history; lag is the pixel bench's row ``pixel_lag``, which runs the pixel's previous readout and reset before its row.
+
+EXTBlock of the drawn degeneration resistor
+-------------------------------------------
+Magic writes an rppd without its EXTBlock (111/0), so the first extraction of the V-to-I stage found no resistor and LVS failed. Magic has no layer that it writes as EXTBlock, so the script writes a small GDS with one EXTBlock rectangle, 0.18 um beyond the resistor's poly, and reads it into the cell after ``gds readonly true``. Magic copies such a cell unchanged into its GDS.
