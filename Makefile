@@ -1,19 +1,29 @@
 override export PDK := ihp-sg13g2
 PYTHON ?= python3
-CELLS := pixel col_sink test_switch level_shifter divider trim_bank vco_bias vi_stage vco phase_latch
+CELLS := pixel col_sink test_switch level_shifter divider trim_bank vco_bias vi_stage ring_core vco phase_latch
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+LVS_NETLISTS := build/lvs/vco.spice
 SIGNOFF := signoff/pamvcocolumn.toml
-CONFIGS := $(SIGNOFF) signoff/divider.toml signoff/trim_bank.toml signoff/vi_stage.toml
+CONFIGS := $(SIGNOFF) signoff/divider.toml signoff/trim_bank.toml signoff/vi_stage.toml signoff/vco.toml
 
 .PHONY: all deps netlist rtl stat logic-tb column trim crossings test clean layout pictures
 all: netlist rtl
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(LVS_NETLISTS)
 
 # xschem exits 1 without a netlist when HOME has no .xschem
+build/spice/vco.spice build/lvs/vco.spice: xschem/vi_stage.sch xschem/ring_core.sch
+
 build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(abspath $(@D)) -N $(@F) $< >$(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# drawn cells are compared with netlists that leave out the wire estimates
+# marked lvs_ignore, which their extraction replaces
+build/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_ignore 1' -o $(abspath $(@D)) -N $(@F) $< >$(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
 clean:
@@ -21,13 +31,15 @@ clean:
 
 # drawn cells, each in its own folder with the generated devices it uses
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := divider trim_bank vi_stage
+LAYOUTS := divider trim_bank vi_stage vco
 
 layout: $(foreach cell,$(LAYOUTS),build/layout/$(cell)/$(cell).mag)
 
 build/layout/divider/divider.mag: layout/divider.tcl layout/draw.tcl
 build/layout/trim_bank/trim_bank.mag: layout/trim_bank.tcl layout/draw.tcl
 build/layout/vi_stage/vi_stage.mag: layout/vi_stage.tcl layout/draw.tcl layout/marker.py
+build/layout/ring_core/ring_core.mag: layout/ring_core.tcl layout/draw.tcl
+build/layout/vco/vco.mag: layout/vco.tcl layout/draw.tcl build/layout/vi_stage/vi_stage.mag build/layout/ring_core/ring_core.mag
 
 # magic exits 0 after a script error, so its log decides
 build/layout/%.mag:
@@ -42,6 +54,7 @@ pictures: $(LAYOUTS:%=doc/%_layout.png)
 doc/divider_layout.png: build/layout/divider/divider.mag
 doc/trim_bank_layout.png: build/layout/trim_bank/trim_bank.mag
 doc/vi_stage_layout.png: build/layout/vi_stage/vi_stage.mag
+doc/vco_layout.png: build/layout/vco/vco.mag
 
 doc/%_layout.png: layout/snapshot.py layout/gds.tcl
 	cd build/layout/$* && CELL=$* $(MAGIC) $(CURDIR)/layout/gds.tcl </dev/null >gds.log 2>&1

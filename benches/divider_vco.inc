@@ -57,3 +57,9 @@ xbank col vg trim0 trim1 trim2 trim3 trim4 trim5 vdd vddpix 0 trim_bank
 xbias iref_vco vbias vbp vdd 0 vco_bias
 xvco vg vbp en ring0 ring1 ring2 ring3 ring4 ring_clk vdd 0 vco
 xlatch ring0 ring1 ring2 ring3 ring4 strobe ph0 ph1 ph2 ph3 ph4 vdd 0 phase_latch
+* estimated wire loads from the ring's outputs to the phase latch
+cout0 ring0 0 2f
+cout1 ring1 0 2f
+cout2 ring2 0 2f
+cout3 ring3 0 2f
+cout4 ring4 0 2f

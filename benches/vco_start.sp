@@ -16,6 +16,12 @@ iref vdd iref_vco {iref}
 xbias iref_vco vbias vbp vdd 0 vco_bias
 xvco vbias vbp en ring0 ring1 ring2 ring3 ring4 ring_clk vdd_vco 0 vco
 xlatch ring0 ring1 ring2 ring3 ring4 strobe ph0 ph1 ph2 ph3 ph4 vdd 0 phase_latch
+* estimated wire loads from the ring's outputs to the phase latch
+cout0 ring0 0 2f
+cout1 ring1 0 2f
+cout2 ring2 0 2f
+cout3 ring3 0 2f
+cout4 ring4 0 2f
 
 .control
 shell python3 -c "import time; open('start_time', 'w').write(repr(time.time()))"

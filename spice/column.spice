@@ -18,4 +18,10 @@ xtrim col vg trim0 trim1 trim2 trim3 trim4 trim5 vdd vddpix vss trim_bank
 xbias iref_vco vbias vbp vdd vss vco_bias
 xvco vg vbp vco_en ring0 ring1 ring2 ring3 ring4 ring_clk vdd vss vco
 xlatch ring0 ring1 ring2 ring3 ring4 strobe ph0 ph1 ph2 ph3 ph4 vdd vss phase_latch
+* estimated wire loads from the ring's outputs to the phase latch
+cout0 ring0 vss 2f
+cout1 ring1 vss 2f
+cout2 ring2 vss 2f
+cout3 ring3 vss 2f
+cout4 ring4 vss 2f
 .ends column
