@@ -117,4 +117,4 @@ Magic writes an rppd without its EXTBlock (111/0), so the first extraction of th
 
 Wire loads of the drawn ring
 ----------------------------
-The ring was drawn from the kit generator's devices, each in its own guard ring, one row a stage over a channel of Metal3 tracks, with Metal4 buses between the rows. Every ring node (``node0`` to ``node4``) then carried 18.9 to 19.5 fF of extracted wiring against the schematic's 1 fF estimate, the starvers' drain nodes 3.6 to 5.3 fF and the buffer nodes about 12 fF. In ``signoff run signoff/vco.toml`` (bench ``vco_cell``, extracted) the ring ran at 31.7 MHz at tt with 0.45 V on the gate, against 122.2 MHz for the netlist without wire estimates, and the span for a 0.19 V step fell to 26.7 MHz at tt and 20.9 MHz at ss_cold, against 125.2 and 94.1 MHz and the 83 MHz that the column needs. A first arrangement with the stages stacked in one column gave 18.7 to 20.3 fF and 26.3 MHz at tt. The two columns of stages now drawn, facing the buses so that no node crosses more than one row pitch, changed little, because the load comes from the perimeter of the node's tracks (about 65 um of Metal3) and drops (about 40 um of Metal2), which routing every row through its own channel needs whatever the order. The ring is therefore not returned to the column, and row ``ring_span`` stays open. The ring needs a packed layout with shared wells and diffusion and no guard ring a device, or sizes that hold the span with the node load that a layout gives.
+The ring was drawn from the kit generator's devices, each in its own guard ring, one row a stage over a channel of Metal3 tracks, with Metal4 buses between the rows. Every ring node (``node0`` to ``node4``) then carried 19.0 to 19.4 fF of extracted wiring against the schematic's 1 fF estimate, the starvers' drain nodes 3.6 to 5.3 fF and the buffer nodes about 12 fF. In ``signoff run signoff/vco.toml`` (bench ``vco_cell``, extracted) the ring ran at 31.6 MHz at tt with 0.45 V on the gate, against 122.2 MHz for the netlist without wire estimates (``signoff sim signoff/vco.toml vco_cell --schematic``), and the span for a 0.19 V step fell to 26.6 MHz at tt and 20.9 MHz at ss_cold, against 125.2 and 94.1 MHz and the 83 MHz that the column needs. The first arrangement, with the stages stacked in one column and the ring's own devices at the far end of each row from the buses, gave 34.7 to 40.8 fF. With those devices next to the buses it gave 18.7 to 20.3 fF and a span of 26.3 MHz at tt. The two columns of stages now drawn, facing the buses so that no node crosses more than one row pitch, changed little, because the load comes from the perimeter of the node's tracks (about 65 um of Metal3) and drops (about 40 um of Metal2), which routing every row through its own channel needs whatever the order. The ring is therefore not returned to the column, and row ``ring_span`` stays open. The ring needs a packed layout with shared wells and diffusion and no guard ring a device, or sizes that hold the span with the node load that a layout gives.

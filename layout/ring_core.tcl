@@ -126,7 +126,10 @@ dict for {name cell} $cells {
     set top [expr {max($top, $high)}]
     set bottom [expr {min($bottom, $low)}]
 }
-set pitch [expr {$top - $bottom + 1.0 + 11 * 0.8 + 1.0}]
+# the right column's channels lie between the left column's, so a pitch
+# holds two channels of twelve tracks at least
+set channel [expr {12 * 0.8}]
+set pitch [expr {max($top - $bottom + 1.0 + $channel, 2 * ($channel + 0.8))}]
 
 # bias slice: mirror references and the enable inverter
 set bias_tracks [slice left 0.0 {
