@@ -1,6 +1,6 @@
 override export PDK := ihp-sg13g2
 PYTHON ?= python3
-CELLS := pixel col_sink test_switch level_shifter divider trim_bank vco_bias vi_stage vco phase_latch
+CELLS := pixel col_sink test_switch level_shifter divider trim_bank vco_bias vi_stage ring_core vco phase_latch
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 SIGNOFF := signoff/pamvcocolumn.toml
 

@@ -45,7 +45,7 @@ xt3 trim3 t3_n vdd 0 sg13g2_inv_1
 xt4 trim4 t4_n vdd 0 sg13g2_inv_1
 xt5 trim5 t5_n vdd 0 sg13g2_inv_1
 
-* ring enabled by a real edge, latch idle as the ring's load
+* ring enabled by a real edge, latch idle
 ven en_n 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xen en en_n vdd 0 sg13g2_inv_1
 vstrobe strobe_n 0 {vdd}
@@ -57,3 +57,17 @@ xbank col vg trim0 trim1 trim2 trim3 trim4 trim5 vdd vddpix 0 trim_bank
 xbias iref_vco vbias vbp vdd 0 vco_bias
 xvco vg vbp en ring0 ring1 ring2 ring3 ring4 ring_clk vdd 0 vco
 xlatch ring0 ring1 ring2 ring3 ring4 strobe ph0 ph1 ph2 ph3 ph4 vdd 0 phase_latch
+
+* the logic's input buffers, as the column loads ring_clk and the phases
+xclk1 clk_n ring_clk vdd 0 sg13g2_inv_1
+xclk2 clk_logic clk_n vdd 0 sg13g2_inv_1
+xph0a ph0_n ph0 vdd 0 sg13g2_inv_1
+xph0b ph0_logic ph0_n vdd 0 sg13g2_inv_1
+xph1a ph1_n ph1 vdd 0 sg13g2_inv_1
+xph1b ph1_logic ph1_n vdd 0 sg13g2_inv_1
+xph2a ph2_n ph2 vdd 0 sg13g2_inv_1
+xph2b ph2_logic ph2_n vdd 0 sg13g2_inv_1
+xph3a ph3_n ph3 vdd 0 sg13g2_inv_1
+xph3b ph3_logic ph3_n vdd 0 sg13g2_inv_1
+xph4a ph4_n ph4 vdd 0 sg13g2_inv_1
+xph4b ph4_logic ph4_n vdd 0 sg13g2_inv_1

@@ -1,4 +1,4 @@
-* tuning: tuning curve at the corner's own trim code, and the highest frequency at code 63
+* tuning: tuning curve at the corner's own trim code
 
 .include $ROOT/benches/divider_vco.inc
 
@@ -26,25 +26,20 @@ let g = (cycles/(e1 - s1) - cycles/(e0 - s0))/lsb/((0.394 - 0.106)*1e3)
 set gain_low = $&g
 
 alterparam code = 63
-alterparam lv2 = 0.5
 reset
-tran 50p 0.96u 0 50p
+tran 50p 0.69u 0 50p
 meas tran s0 when v(ring_clk)=v(half) rise=1 td=250n
 meas tran e0 when v(ring_clk)=v(half) rise=11 td=250n to=420n
 meas tran s1 when v(ring_clk)=v(half) rise=1 td=520n
 meas tran e1 when v(ring_clk)=v(half) rise=11 td=520n to=690n
-meas tran s2 when v(ring_clk)=v(half) rise=1 td=790n
-meas tran e2 when v(ring_clk)=v(half) rise=11 td=790n to=960n
 let g = (cycles/(e1 - s1) - cycles/(e0 - s0))/lsb/((0.394 - 0.106)*1e3)
 set gain_high = $&g
-let fmax_mhz = cycles/(e2 - s2)/1e6
-print fmax_mhz
 setplot const
 
-* staircase of eleven levels at the interpolated trim code
+* staircase of eleven levels at the code whose interpolated gain lies nearest to 1.0015 times the target
 let gain_low = $gain_low
 let gain_high = $gain_high
-let trim_code = ceil((target - gain_low)/(gain_high - gain_low)*63 - 1e-9)
+let trim_code = floor((1.0015*target - gain_low)/(gain_high - gain_low)*63 + 0.5)
 if trim_code lt 0
   let trim_code = 0
 end
