@@ -31,6 +31,10 @@ xstrobe strobe strobe_n vdd 0 sg13g2_inv_1
 * replica, stage and ring, with the column's loads on ring_clk and the phases
 iref vdd iref_vco {iref}
 iprobe 0 vbias dc 0 ac 1
+
+* a copy of the degeneration resistor, for the gain's share of rppd
+vrprobe rtop 0 0.3
+xrprobe rtop 0 0 rppd w=0.5u l=71.4u m=1 b=0
 xbias iref_vco vbias vbp vdd 0 vco_bias
 xvco vg vbp en ring0 ring1 ring2 ring3 ring4 ring_clk vdd_vco 0 vco
 xlatch ring0 ring1 ring2 ring3 ring4 strobe ph0 ph1 ph2 ph3 ph4 vdd 0 phase_latch
@@ -58,6 +62,8 @@ let impedance = mag(v(vbias))/1e3
 set zv = $&impedance
 op
 let vb = v(vbias)
+let rs = -0.3/i(vrprobe)
+set rsv = $&rs
 let both = 2*v(half)
 set vbv = $&vb
 set railv = $&both
@@ -66,6 +72,7 @@ let vbase = $vbv
 let vbias_v = vbase
 let rail = $railv
 let vbias_impedance_kohm = $zv
+let rs_kohm = $rsv/1e3
 
 alterparam vbase = $&vbase
 reset
@@ -104,6 +111,8 @@ let ring_slope = mean((z - mean(z))*(y - mean(y)))/mean((z - mean(z))^2)
 let ring_inl_lsb = vecmax(abs(y - mean(y) - ring_slope*(z - mean(z))))/lsb
 let vi_slope = mean((x - mean(x))*(z - mean(z)))/mean((x - mean(x))^2)
 let vi_inl_lsb = vecmax(abs(z - mean(z) - vi_slope*(x - mean(x))))*ring_slope/lsb
+let vi_gain = vi_slope
+let stage_mhz_per_ua = ring_slope*rs_kohm*1e3/1e12
 let f_reset_mhz = f[0]/1e6
 let f_code63_mhz = f[4]/1e6
 let supply_lsb_per_mv = (f[5] - f[0])/lsb/50
@@ -111,6 +120,7 @@ let vco_uw = -vco_current*rail*1e6
 let bias_latch_uw = -bias_current*rail*1e6
 print vbias_impedance_kohm vbias_v span_v gain_mhz_per_mv f_reset_mhz f_code63_mhz count
 print inl_lsb ring_inl_lsb vi_inl_lsb supply_lsb_per_mv vco_uw bias_latch_uw
+print rs_kohm vi_gain stage_mhz_per_ua
 shell python3 -c "import time; print('runtime_s', '=', round(time.time() - float(open('start_time').read().split()[0]), 1))"
 .endc
 

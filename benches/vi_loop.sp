@@ -16,7 +16,7 @@ vlift vg vbias {lift}
 xstage vg vbp en drive feedback iout vdd 0 vi_stage
 
 * the ring as the load of iout, with the column's loads on the ring's outputs
-xcore iout en ring0 ring1 ring2 ring3 ring4 ring_clk vdd 0 ring_core
+xcore iout en ring0 ring1 ring2 ring3 ring4 ring_clk vdd 0 vbp ring_core
 xlatch ring0 ring1 ring2 ring3 ring4 strobe ph0 ph1 ph2 ph3 ph4 vdd 0 phase_latch
 xclk1 clk_n ring_clk vdd 0 sg13g2_inv_1
 xclk2 clk_logic clk_n vdd 0 sg13g2_inv_1

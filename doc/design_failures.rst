@@ -61,7 +61,7 @@ Starvers of 2/2 um or 4/1 um put so much capacitance on their drain nodes that i
 
 Ring curvature balanced at one corner
 -------------------------------------
-The charge on the starvers' drain nodes bends the tuning curve upward, and switch-limited edges bend it downward. Sizing the switches and the first buffer at tt gave an INL of 1.5 LSB there, but 11 LSB at both ss_cold and ff_hot, where the balance moves the other way. This failure is open: the ring has to be sized at all three corners together.
+The charge on the starvers' drain nodes bends the tuning curve upward, and switch-limited edges bend it downward. Sizing the switches and the first buffer at tt gave an INL of 1.5 LSB there, but 11 LSB at both ss_cold and ff_hot, where the balance moves the other way. The starved ring was replaced by a current-fed ring (see the notes below).
 
 Soft reset of the pixel in the column bench
 -------------------------------------------
@@ -110,3 +110,19 @@ With the hard reset and the column held at the preceding row's reset level, a da
 Photodiode history in the column deck
 -------------------------------------
 The first column deck with a hard reset started the photodiode 0.6 V low to stand for a full-scale previous frame, and read a dark row 56 codes apart from one that started at the reset level. The difference came from the follower's floating source node, which the operating point set from the low photodiode and which the 160 ns shutter could not recharge, while in a sensor the previous frame's own row reset and the frame time set that node whatever the frame held. The column deck no longer takes a history; lag is the pixel bench's row ``pixel_lag``, which runs the pixel's previous readout and reset before its row.
+
+First ring against the supply and the corners
+---------------------------------------------
+The first ring (five stages starved from ``vdd``, starvers L = 1 um, switches 0.13 um) was run on bench ``ring`` at both supply ends (schematic). Its frequency follows ``vdd``: the code moves by -0.80 LSB/mV at tt and 1.08 V, -1.20 LSB/mV at ff_hot and 1.08 V, and +0.37 LSB/mV at ss_cold and 1.08 V, where the edges are limited by the switches and not by the starvers. The I-to-f INL was 5.6 LSB at tt and 1.08 V, 8.2 LSB at tt and 1.32 V, 7.1 LSB at ss_cold and 1.08 V and 13.1 LSB at ff_hot and 1.32 V, and the reset-level frequency 73 to 94 MHz, below the 100 MHz floor. On the ``trim`` bench at ss_cold the gain at code 63 reached only 1.883 codes/mV (-5.8%). The ring was replaced by a current-fed ring.
+
+Current-fed ring with a level shifter on the ring nodes
+-------------------------------------------------------
+The stage current was fed straight into the ring's rail (inverters 1/0.5 um between that node and ``vss``, 200 fF on the rail), and a cross-coupled level shifter on each ring node and its buffer restored ``vdd`` levels. On the ``ring`` bench at tt (hand run, 100 ps steps) the INL was 5.2 LSB, the code moved by +1.2 LSB/mV and the VCO took 100 uW. The shifter's drains swing the whole supply and kick the ring nodes through the gate-drain capacitance of its input devices, which bends the curve and couples ``vdd`` in. The shifter's inputs now come from two buffers on the fed rail, so no ``vdd`` edge reaches a ring node: on a deck of the ring alone fed by an ideal current of 8 to 17 uA, the INL over that whole span fell to 2.6 LSB at tt and the supply term to 0.06 LSB/mV.
+
+Level shifter from a low ring rail
+----------------------------------
+The fed rail settles where the ring draws the stage current, 0.58 V at tt, 0.67 V at ss_cold and only 0.48 V at ff_hot (8 uA, ring-alone deck). With 1 um shifter inputs and 0.3/1 um loads, the nmos barely overpowered the pmos at ff_hot, and the outputs sat at intermediate levels: 214 uW from ``vdd`` at ff_hot and 1.32 V. Weaker loads (0.22/2 um) or inputs of 0.5 um failed to toggle above about 190 MHz, and stronger loads (0.5/0.5 um with 2 um inputs) gave 31 LSB of INL and 122 uW. Longer ring devices (L = 0.2 and 0.3 um) did not lift the rail at ff_hot (0.45 to 0.55 V). The kept shifter has 2 um inputs and 0.22/1.5 um loads, followed by a small inverter and a second one before the outputs, which took ff_hot at 1.32 V to 70 uW from ``vdd`` and a full-span INL of 2.9, 1.7 and 6.6 LSB at tt, ss_cold and ff_hot on the ring-alone deck. Smaller rail buffers (0.8/0.4 um) raised the INL at ss_cold to 7.8 LSB, 3 fF more per node left ff_hot at 6.2 LSB, and smaller outputs saved no power and raised tt to 5.0 LSB.
+
+Operating point with a fed rail
+-------------------------------
+A fixed 1.5 uA into the rail lifts the reset-level frequency without changing the gain. Fed while the ring was disabled, it drove the rail against the held first stage, and bench ``ring`` at ss_cold found no operating point (gmin and source stepping failed). The offset current now passes a switch that opens with ``en``.

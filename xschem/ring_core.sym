@@ -41,5 +41,8 @@ T {vdd} -55 35 0 0 0.15 0.15 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=vss dir=inout}
 L 4 -80 60 -60 60 {}
 T {vss} -55 55 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vbp dir=in}
+L 4 -80 80 -60 80 {}
+T {vbp} -55 75 0 0 0.15 0.15 {}
 T {@symname} -40 145 0 0 0.2 0.2 {}
 T {@name} -40 -35 0 0 0.2 0.2 {}

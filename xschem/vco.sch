@@ -30,6 +30,7 @@ C {lab_pin.sym} 120 -400 0 0 {name=l8 sig_type=std_logic lab=iout}
 C {lab_pin.sym} 120 -380 0 0 {name=l9 sig_type=std_logic lab=en}
 C {lab_pin.sym} 120 -360 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -340 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 -320 0 0 {name=l18 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 280 -400 0 0 {name=l12 sig_type=std_logic lab=ring0}
 C {lab_pin.sym} 280 -380 0 0 {name=l13 sig_type=std_logic lab=ring1}
 C {lab_pin.sym} 280 -360 0 0 {name=l14 sig_type=std_logic lab=ring2}
