@@ -126,3 +126,7 @@ The fed rail settles where the ring draws the stage current, 0.58 V at tt, 0.67 
 Operating point with a fed rail
 -------------------------------
 A fixed 1.5 uA into the rail lifts the reset-level frequency without changing the gain. Fed while the ring was disabled, it drove the rail against the held first stage, and bench ``ring`` at ss_cold found no operating point (gmin and source stepping failed). The offset current now passes a switch that opens with ``en``.
+
+Current-fed ring over corners and supply
+----------------------------------------
+On bench ``ring`` (schematic, R_s at 0.5/74 um) the current-fed ring held the supply term to 0.02 to 0.18 LSB/mV at every corner and supply end, against up to 1.2 LSB/mV for the first ring. Its I-to-f INL is still above the 1.5 LSB budget at most points: 3.5 LSB at tt and 1.08 V, 1.5 at tt and 1.32 V, 1.1 at ss_cold and 1.08 V, 2.5 at ss_cold and 1.32 V, 4.4 at ff_hot and 1.08 V and 3.5 at ff_hot and 1.32 V. The curve is compressive where the rail is low, because the rail voltage rises with the current and each cycle then takes more charge. The reset-level frequency was 96.8 MHz at ss_cold and 1.08 V, below the 100 MHz floor, and 148 MHz at ff_hot, so the offset current went from 1.5 to 1.7 uA and the gain was scaled up by 3.7% with R_s. The untrimmed gain at code 0 spans 1.2706 to 1.8920 codes/mV between ss_cold and ff_hot (bench ``trim``), a ratio of 1.489 against a bank reach of 1.532 to 1.548, so 3% of coverage at both ends is out of reach and mismatch has no room (document "Untrimmed gain spread").
