@@ -129,4 +129,4 @@ A fixed 1.5 uA into the rail lifts the reset-level frequency without changing th
 
 Current-fed ring over corners and supply
 ----------------------------------------
-On bench ``ring`` (schematic, R_s at 0.5/74 um) the current-fed ring held the supply term to 0.02 to 0.18 LSB/mV at every corner and supply end, against up to 1.2 LSB/mV for the first ring. Its I-to-f INL is still above the 1.5 LSB budget at most points: 3.5 LSB at tt and 1.08 V, 1.5 at tt and 1.32 V, 1.1 at ss_cold and 1.08 V, 2.5 at ss_cold and 1.32 V, 4.4 at ff_hot and 1.08 V and 3.5 at ff_hot and 1.32 V. The curve is compressive where the rail is low, because the rail voltage rises with the current and each cycle then takes more charge. The reset-level frequency was 96.8 MHz at ss_cold and 1.08 V, below the 100 MHz floor, and 148 MHz at ff_hot, so the offset current went from 1.5 to 1.7 uA and the gain was scaled up by 3.7% with R_s. The untrimmed gain at code 0 spans 1.2706 to 1.8920 codes/mV between ss_cold and ff_hot (bench ``trim``), a ratio of 1.489 against a bank reach of 1.532 to 1.548, so 3% of coverage at both ends is out of reach and mismatch has no room (document "Untrimmed gain spread").
+On bench ``ring`` (schematic, R_s at 0.5/74 um) the current-fed ring held the supply term to 0.02 to 0.18 LSB/mV at every corner and supply end, against up to 1.2 LSB/mV for the first ring. Its I-to-f INL is still above the 1.5 LSB budget at most points: 3.5 LSB at tt and 1.08 V, 1.5 at tt and 1.32 V, 1.1 at ss_cold and 1.08 V, 2.5 at ss_cold and 1.32 V, 4.4 at ff_hot and 1.08 V and 3.5 at ff_hot and 1.32 V. The curve is compressive where the rail is low, because the rail voltage rises with the current and each cycle then takes more charge. The reset-level frequency was 96.8 MHz at ss_cold and 1.08 V, below the 100 MHz floor, and 148 MHz at ff_hot, so the offset current went from 1.5 to 1.7 uA and the gain was scaled up by 3.7% with R_s. The untrimmed gain at code 0 spans 1.2706 to 1.8920 codes/mV between ss_cold and ff_hot (bench ``trim``), a ratio of 1.489 against a bank reach of 1.532 to 1.548, so 3% of coverage at both ends is out of reach and mismatch has no room (document "Untrimmed gain spread"). After the cut to 36.4 kOhm with the nominal code at 30, the tuning-curve INL at the corner's own trim code is 3.18 LSB at tt, 0.77 LSB at ss_cold and 6.31 LSB at ff_hot (bench ``tuning``), against 2.11, 11.1 and 11.5 LSB for the first ring. The VCO takes 57.5 uW at tt, 39.0 uW at ss_cold and 95.5 uW at ff_hot once running (bench ``vco_start``), against 41 uW at tt for the first ring, which is beyond the 5 uW allowance of the power budget. With the step of a saturated pixel at code 63, ``ring_clk`` stopped at 85 C at tt and ss_cold (bench ``fmax``), while ff_hot read 497.7 MHz. These items are open.
