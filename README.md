@@ -25,7 +25,7 @@ Every figure below comes from the schematic (xschem netlists with junction areas
 | gain_error: gain after the trim search | +-1% | +0.44% (code 31) at tt, -0.01% (code 60) at ss_cold, -0.03% (code 3) at ff_hot | `trim`, each corner |
 | gain_mismatch: 20 fixed-seed mismatch samples | +-1% | +0.06% to +0.76% | `trim`, tt |
 | trim_coverage | >= 0% | 20.7% at tt, 1.74% at ss_cold, 2.40% at ff_hot | `trim`, each corner |
-| trim_step | <= 1% | 0.89% at tt, 0.83% at ss_cold, 0.94% at ff_hot | `trim_step`, each corner |
+| trim_step | <= 1% | 0.90% at tt, 0.92% at ss_cold, 1.10% at ff_hot (codes 7 to 8) | `trim_step`, each corner |
 | vco_span at the trimmed code | >= 83 MHz | 83.41 MHz at tt, 83.21 MHz at ss_cold, 83.22 MHz at ff_hot | `trim`, each corner |
 | inl at the corner's own trim code | <= 5 LSB (stretch 2) | 3.18 LSB at tt, 0.77 at ss_cold, 6.31 at ff_hot | `tuning`, each corner |
 | vco_fmax at -20 C and 85 C, code 63, saturated step | <= 500 MHz | 391.5 MHz at tt and 285.2 MHz at ss_cold at -20 C, 462.0 and 497.7 MHz at ff_hot; no ring_clk at 85 C at tt and ss_cold | `fmax`, each corner |
