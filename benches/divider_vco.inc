@@ -1,6 +1,6 @@
 * divider, trim bank, replica bias, VCO and phase latch, driven as the column drives them
 
-.param code=25 iref=0.5u base=0.95
+.param code=30 iref=0.5u base=0.95
 * every frequency is ten ring cycles inside one dwell, so the ring must run above about 65 MHz;
 * a slower ring fails the measure instead of reading into the next level. The settle time is nine
 * time constants of the V-to-I loop (12 MHz unity gain), for 0.02% of a step
@@ -45,7 +45,7 @@ xt3 trim3 t3_n vdd 0 sg13g2_inv_1
 xt4 trim4 t4_n vdd 0 sg13g2_inv_1
 xt5 trim5 t5_n vdd 0 sg13g2_inv_1
 
-* ring enabled by a real edge, latch idle as the ring's load
+* ring enabled by a real edge, latch idle
 ven en_n 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xen en en_n vdd 0 sg13g2_inv_1
 vstrobe strobe_n 0 {vdd}
@@ -63,3 +63,17 @@ cout1 ring1 0 2f
 cout2 ring2 0 2f
 cout3 ring3 0 2f
 cout4 ring4 0 2f
+
+* the logic's input buffers, as the column loads ring_clk and the phases
+xclk1 clk_n ring_clk vdd 0 sg13g2_inv_1
+xclk2 clk_logic clk_n vdd 0 sg13g2_inv_1
+xph0a ph0_n ph0 vdd 0 sg13g2_inv_1
+xph0b ph0_logic ph0_n vdd 0 sg13g2_inv_1
+xph1a ph1_n ph1 vdd 0 sg13g2_inv_1
+xph1b ph1_logic ph1_n vdd 0 sg13g2_inv_1
+xph2a ph2_n ph2 vdd 0 sg13g2_inv_1
+xph2b ph2_logic ph2_n vdd 0 sg13g2_inv_1
+xph3a ph3_n ph3 vdd 0 sg13g2_inv_1
+xph3b ph3_logic ph3_n vdd 0 sg13g2_inv_1
+xph4a ph4_n ph4 vdd 0 sg13g2_inv_1
+xph4b ph4_logic ph4_n vdd 0 sg13g2_inv_1

@@ -61,7 +61,7 @@ Starvers of 2/2 um or 4/1 um put so much capacitance on their drain nodes that i
 
 Ring curvature balanced at one corner
 -------------------------------------
-The charge on the starvers' drain nodes bends the tuning curve upward, and switch-limited edges bend it downward. Sizing the switches and the first buffer at tt gave an INL of 1.5 LSB there, but 11 LSB at both ss_cold and ff_hot, where the balance moves the other way. This failure is open: the ring has to be sized at all three corners together.
+The charge on the starvers' drain nodes bends the tuning curve upward, and switch-limited edges bend it downward. Sizing the switches and the first buffer at tt gave an INL of 1.5 LSB there, but 11 LSB at both ss_cold and ff_hot, where the balance moves the other way. The starved ring was replaced by a current-fed ring (see the notes below).
 
 Soft reset of the pixel in the column bench
 -------------------------------------------
@@ -137,10 +137,7 @@ The cancellation assumes that the pixels sharing a reset match. In the pixel ben
 
 Photodiode history in the column deck
 -------------------------------------
-<<<<<<< HEAD
 The first column deck with a hard reset started the photodiode 0.6 V low to stand for a full-scale previous frame, and read a dark row 56 codes apart from one that started at the reset level. The difference came from the follower's floating source node, which the operating point set from the low photodiode and which the 160 ns shutter could not recharge, while in a sensor the previous frame's own row reset and the frame time set that node whatever the frame held. The column deck no longer takes a history; lag is the pixel bench's row ``pixel_lag``, which runs the pixel's shutter, from a photodiode 0.5 V low, before its row.
-=======
-The first column deck with a hard reset started the photodiode 0.6 V low to stand for a full-scale previous frame, and read a dark row 56 codes apart from one that started at the reset level. The difference came from the follower's floating source node, which the operating point set from the low photodiode and which the 160 ns shutter could not recharge, while in a sensor the previous frame's own row reset and the frame time set that node whatever the frame held. The column deck no longer takes a history; lag is the pixel bench's row ``pixel_lag``, which runs the pixel's previous readout and reset before its row.
 
 EXTBlock of the drawn degeneration resistor
 -------------------------------------------
@@ -149,4 +146,27 @@ Magic writes an rppd without its EXTBlock (111/0), so the first extraction of th
 Wire loads of the drawn ring
 ----------------------------
 The ring was drawn from the kit generator's devices, each in its own guard ring, one row a stage over a channel of Metal3 tracks, with Metal4 buses between the rows. Every ring node (``node0`` to ``node4``) then carried 19.0 to 19.4 fF of extracted wiring against the schematic's 1 fF estimate, the starvers' drain nodes 3.6 to 5.3 fF and the buffer nodes about 12 fF. In ``signoff run signoff/vco.toml`` (bench ``vco_cell``, extracted) the ring ran at 31.6 MHz at tt with 0.45 V on the gate, against 122.2 MHz for the netlist without wire estimates (``signoff sim signoff/vco.toml vco_cell --schematic``), and the span for a 0.19 V step fell to 26.6 MHz at tt and 20.9 MHz at ss_cold, against 125.2 and 94.1 MHz and the 83 MHz that the column needs. The first arrangement, with the stages stacked in one column and the ring's own devices at the far end of each row from the buses, gave 34.7 to 40.8 fF. With those devices next to the buses it gave 18.7 to 20.3 fF and a span of 26.3 MHz at tt. The two columns of stages now drawn, facing the buses so that no node crosses more than one row pitch, changed little, because the load comes from the perimeter of the node's tracks (about 65 um of Metal3) and drops (about 40 um of Metal2), which routing every row through its own channel needs whatever the order. The ring is therefore not returned to the column, and row ``ring_span`` stays open. The ring needs a packed layout with shared wells and diffusion and no guard ring a device, or sizes that hold the span with the node load that a layout gives.
->>>>>>> 6b86c12
+
+First ring against the supply and the corners
+---------------------------------------------
+The first ring (five stages starved from ``vdd``, starvers L = 1 um, switches 0.13 um) was run on bench ``ring`` at both supply ends (schematic). Its frequency follows ``vdd``: the code moves by -0.80 LSB/mV at tt and 1.08 V, -1.20 LSB/mV at ff_hot and 1.08 V, and +0.37 LSB/mV at ss_cold and 1.08 V, where the edges are limited by the switches and not by the starvers. The I-to-f INL was 5.6 LSB at tt and 1.08 V, 8.2 LSB at tt and 1.32 V, 7.1 LSB at ss_cold and 1.08 V and 13.1 LSB at ff_hot and 1.32 V, and the reset-level frequency 73 to 94 MHz, below the 100 MHz floor. On the ``trim`` bench at ss_cold the gain at code 63 reached only 1.883 codes/mV (-5.8%). The ring was replaced by a current-fed ring.
+
+Current-fed ring with a level shifter on the ring nodes
+-------------------------------------------------------
+The stage current was fed straight into the ring's rail (inverters 1/0.5 um between that node and ``vss``, 200 fF on the rail), and a cross-coupled level shifter on each ring node and its buffer restored ``vdd`` levels. On the ``ring`` bench at tt (hand run, 100 ps steps) the INL was 5.2 LSB, the code moved by +1.2 LSB/mV and the VCO took 100 uW. The shifter's drains swing the whole supply and kick the ring nodes through the gate-drain capacitance of its input devices, which bends the curve and couples ``vdd`` in. The shifter's inputs now come from two buffers on the fed rail, so no ``vdd`` edge reaches a ring node: on a deck of the ring alone fed by an ideal current of 8 to 17 uA, the INL over that whole span fell to 2.6 LSB at tt and the supply term to 0.06 LSB/mV.
+
+Level shifter from a low ring rail
+----------------------------------
+The fed rail settles where the ring draws the stage current, 0.58 V at tt, 0.67 V at ss_cold and only 0.48 V at ff_hot (8 uA, ring-alone deck). With 1 um shifter inputs and 0.3/1 um loads, the nmos barely overpowered the pmos at ff_hot, and the outputs sat at intermediate levels: 214 uW from ``vdd`` at ff_hot and 1.32 V. Weaker loads (0.22/2 um) or inputs of 0.5 um failed to toggle above about 190 MHz, and stronger loads (0.5/0.5 um with 2 um inputs) gave 31 LSB of INL and 122 uW. Longer ring devices (L = 0.2 and 0.3 um) did not lift the rail at ff_hot (0.45 to 0.55 V). The kept shifter has 2 um inputs and 0.22/1.5 um loads, followed by a small inverter and a second one before the outputs, which took ff_hot at 1.32 V to 70 uW from ``vdd`` and a full-span INL of 2.9, 1.7 and 6.6 LSB at tt, ss_cold and ff_hot on the ring-alone deck. Smaller rail buffers (0.8/0.4 um) raised the INL at ss_cold to 7.8 LSB, 3 fF more per node left ff_hot at 6.2 LSB, and smaller outputs saved no power and raised tt to 5.0 LSB.
+
+Operating point with a fed rail
+-------------------------------
+A fixed 1.5 uA into the rail lifts the reset-level frequency without changing the gain. Fed while the ring was disabled, it drove the rail against the held first stage, and bench ``ring`` at ss_cold found no operating point (gmin and source stepping failed). The offset current now passes a switch that opens with ``en``.
+
+Current-fed ring over corners and supply
+----------------------------------------
+On bench ``ring`` (schematic, R_s at 0.5/74 um) the current-fed ring held the supply term to 0.02 to 0.18 LSB/mV at every corner and supply end, against up to 1.2 LSB/mV for the first ring. Its I-to-f INL is still above the 1.5 LSB budget at most points: 3.5 LSB at tt and 1.08 V, 1.5 at tt and 1.32 V, 1.1 at ss_cold and 1.08 V, 2.5 at ss_cold and 1.32 V, 4.4 at ff_hot and 1.08 V and 3.5 at ff_hot and 1.32 V. The curve is compressive where the rail is low, because the rail voltage rises with the current and each cycle then takes more charge. The reset-level frequency was 96.8 MHz at ss_cold and 1.08 V, below the 100 MHz floor, and 148 MHz at ff_hot, so the offset current went from 1.5 to 1.7 uA and the gain was scaled up by 3.7% with R_s. The untrimmed gain at code 0 spans 1.2706 to 1.8920 codes/mV between ss_cold and ff_hot (bench ``trim``), a ratio of 1.489 against a bank reach of 1.532 to 1.548, so 3% of coverage at both ends is out of reach and mismatch has no room (document "Untrimmed gain spread"). After the cut to 36.4 kOhm with the nominal code at 30, the tuning-curve INL at the corner's own trim code is 3.18 LSB at tt, 0.77 LSB at ss_cold and 6.31 LSB at ff_hot (bench ``tuning``), against 2.11, 11.1 and 11.5 LSB for the first ring. The VCO takes 57.5 uW at tt, 39.0 uW at ss_cold and 95.5 uW at ff_hot once running (bench ``vco_start``), against 41 uW at tt for the first ring, which is beyond the 5 uW allowance of the power budget. With the step of a saturated pixel at code 63, ``ring_clk`` stopped at 85 C at tt and ss_cold (bench ``fmax``), while ff_hot read 497.7 MHz. These items are open.
+
+Ring kept in the column
+-----------------------
+The current-fed ring was not taken into the column. In a hand run of the ``fmax`` deck at tt and 85 C with its outputs printed every 20 ns, the fed rail kept oscillating around 0.70 V after the step of a saturated pixel, while ``ring_clk`` and ``ring0`` sat at ``vdd``: the level shifters stopped following the ring. The counters then stop in the reset window, so a saturated pixel would read far below full scale. Together with its 15 uW of extra power and bench run times about twice those of the first ring (``trim`` 486 to 522 s against 269 to 357 s for the first ring, both on the same shared machine), this outweighed its gains in supply rejection and in reach at ss_cold. The column keeps the first ring with the 1:4 replica, and the current-fed ring's figures stand above as attempts. The items of the ring over corners stay open in ``signoff/pending`` with the first ring's figures.
