@@ -14,7 +14,7 @@ netlist: $(NETLISTS) $(LVS_NETLISTS)
 # xschem exits 1 without a netlist when HOME has no .xschem
 build/spice/vco.spice build/lvs/vco.spice: xschem/vi_stage.sch xschem/ring_core.sch
 
-build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch) xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(abspath $(@D)) -N $(@F) $< >$(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }

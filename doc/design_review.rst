@@ -16,7 +16,7 @@ The plan of the column was reviewed before any design work by reading the requir
      - In test mode the column sink's 8 uA flowed through the test switch, whose on resistance rises with the level, so the column moved about 450 mV for a 500 mV step and the trim read the gain 10 to 16% low.
      - high
      - ``col_sink`` has an enable and is off in test mode, so the test switch carries only charging current.
-     - Not covered yet. The ``column`` deck's row in test mode, which prints the sink current and the column step against the ``vtest`` step, is listed in ``signoff/pending``. Row ``convert`` needs the production trim, which is not built yet.
+     - Every test row of ``make trim`` and ``column_trimmed`` prints the column step against the ``vtest`` step and the current that the tester supplies in the signal window, and the trim rejects a row whose column step differs from the tester's by more than 5%. Row ``convert`` (bench ``column_trimmed``).
    * - R2
      - Two ring-rate counters, a 100 MHz row counter and free-running holding registers came to 188 uW or more for the column, against 160 uW.
      - high
@@ -36,7 +36,7 @@ The plan of the column was reviewed before any design work by reading the requir
      - Test levels in descending order took ``vg`` below its reset level, off the tuning curve.
      - medium
      - The hardware order is fixed, lower level first, and ``make trim`` sorts its two levels.
-     - ``column_row.inc`` drives the lower ``vtest`` level up to cycle 75 and the higher one from cycle 76. The test-mode row and the ``make trim`` tests are not built yet.
+     - ``column_row.inc`` drives the lower ``vtest`` level up to cycle 75 and the higher one from cycle 76, and the tests of ``make trim`` give the levels in both orders.
    * - R6
      - A trim chord through the ends of the swing misses a parabolic bow at mid-scale by 1.5 times the INL.
      - medium
@@ -61,14 +61,74 @@ The plan of the column was reviewed before any design work by reading the requir
      - The mid-scale budget took half the INL and 2.3 LSB of trim residual, while the error at mid-scale from a bow is 1.5 times the INL and the trim step alone leaves up to 4.5 LSB, about 11 LSB against 8.
      - high
      - Budget 1.5 times the INL and the full trim step, aim the trimmed gain at -0.3% to +0.6%, and hold the bow's INL below 2 LSB.
-     - Not covered yet; row ``convert`` needs the production trim, which is not built yet.
+     - Row ``convert`` (bench ``column_trimmed``) at every corner, with the nearest-code rule of D4.
    * - S4
      - Two single test rows give the slope to 0.24% rms, so a few percent of columns would be recorded as trimmed above +1%.
      - medium
      - Average enough rows for each level (64 gives 0.03%) and measure the gain again at the chosen code before recording it.
-     - Not covered yet; ``make trim`` and its tests are not built yet.
+     - ``python3 -m pamvcocolumn.trim --rows-per-level N`` averages N rows at each level (``make trim`` takes one, because simulated rows carry no noise) and measures the gain again at the chosen code before it writes the record. The tests of ``make trim`` show that averaged rows cancel a dither that single rows do not.
    * - S5
      - INL taken at the nominal code passes where the trimmed code, with a larger gate swing, would miss.
      - medium
      - ``tuning`` measures the gains at codes 0 and 63 as ``trim`` does, interpolates the corner's own trim code and takes the INL there. vco_fmax comes from a separate transient at code 63 and the top of the swing. The interpolated code can lie one above the code that ``trim`` settles on after its single steps.
      - Bench ``tuning`` (rows ``inl`` and ``vco_fmax``).
+   * - C1
+     - A dark row read 174 and a near-full-scale row moved the column by only 446.7 mV. The shutter reset ran with ``sel`` low, and when ``sel`` rose for the row the photodiode dropped about 100 mV as the follower's channel formed. The row's own reset, with ``sel`` high, never saw that step, and the soft reset added lag.
+     - high
+     - A hard reset from the rail ``vrst`` (2.0 V). The column benches start a row after a preceding row's pixel. The row driver selects the shutter row with its reset, in the read row's reset cycles, so both resets of a pixel end in the same follower state and the select step cancels.
+     - Rows ``pixel_lag``, ``pixel_dark``, ``sink_headroom`` and ``follower_gain`` (bench ``pixel``) at every corner, and the planted fault ``pixel_soft_reset``. Bench ``column`` reads a dark row as 10 at tt, ss_cold and ff_hot and a row at 0.475 V without clipping. The row pair's threshold mismatch leaves a dark offset of sigma 0.74 mV, listed in ``signoff/pending``.
+   * - C2
+     - A pixel far beyond full scale reads black, because ``vg`` is reset at the signal level.
+     - high
+     - An eclipse detector on ``col`` during the signal window, with the logic forcing 1023.
+     - Not built yet; listed in ``signoff/pending`` with the rest of the conversion control's work.
+   * - C3
+     - A trim write in the middle of a row moved the bank's switches at once and shifted ``vg`` by about 3 mV (19 codes).
+     - high
+     - A holding register that reaches the switches only at ``row_start``, while ``drst`` is high.
+     - ``verif/tb_column_ctrl.sv`` (``make logic-tb`` in CI) writes a code in the middle of a row and checks that the switches move only at the next ``row_start``.
+   * - C4
+     - A column falling from the previous reset level left up to 2 mV of residue on ``vg`` at ss_cold, with the replica above its 20 kOhm.
+     - high
+     - The replica runs at 1:4 (32 units, four rppd in parallel).
+     - Bench ``ring`` prints the replica's output impedance, and bench ``column`` prints ``vg_reset_residue_mv`` for a bright row that follows a preceding row at its reset level.
+   * - C5, D2
+     - A whole CI run took about 55 minutes before the corners, the production trim and the model were added, and the plan's budget came to about 577 core-minutes.
+     - high
+     - ``fmax`` on its own bench, ``power_transistor`` from the ``column`` run, benches ordered longest first, two codes and a check in the trim search, the production trim's test rows as parallel processes, and the column's step at 100 ps.
+     - The README's table of run times from a whole run and the wall time of ``.ci/run``.
+   * - C6
+     - ``vco_fmax`` covered only the top of the 0.5 V swing, while a saturated pixel moves the column by up to three times that.
+     - medium
+     - Bench ``fmax`` takes the frequency at code 63 with the column stepping from 0.1 V to 1.6 V, at -20 C and 85 C.
+     - Row ``vco_fmax`` at every corner. The flow's timing at that frequency waits for the flow.
+   * - C7
+     - ``vi_loop`` combined its two injections approximately and loaded the stage with a stand-in mirror, and the divider-and-VCO benches left ``ring_clk`` unloaded.
+     - medium
+     - The exact two-injection expression, the ring itself with its latch and the logic's input inverters as the load, and the same inverters on ``ring_clk`` and the phases in ``divider_vco.inc``.
+     - Row ``vi_stability`` at every corner.
+   * - C8
+     - A noise figure was labelled ss_cold although it was taken at 85 C.
+     - low
+     - Every noise figure in the README names its corner and its temperature.
+     - The README's results table.
+   * - D1
+     - A ring that ignores ``vdd`` would put ss_cold at about 0.68 of the typical gain, beyond the bank's reach, because the first ring's edges are switch-limited at ss_cold.
+     - high
+     - A current-fed ring was built and compared with the first ring on bench ``ring`` at three corners and both supply ends. It met the supply target and brought ss_cold into reach, but its level shifters stopped ``ring_clk`` with the step of a saturated pixel at 85 C, so the column keeps the first ring.
+     - Bench ``ring``, the document "Untrimmed gain spread" and the design failures of the ring. The ring's supply term, INL and reach stay open in ``signoff/pending``.
+   * - D3
+     - The power budget was stale, with the 1:4 replica and the measured pixel supply left out.
+     - medium
+     - The budget was rebuilt from measured figures with an allowance for each new block.
+     - Row ``power_transistor`` (bench ``column`` at tt and swing 0.25). Row ``logic_power`` and the goal ``column_power_uw`` wait for the flow.
+   * - D4
+     - The mid-scale budget had lost the fix of S3.
+     - medium
+     - The trim takes the code whose gain lies nearest to 1.0015 times the target, in ``trim``, ``tuning``, ``make trim`` and ``column_trimmed``.
+     - Row ``convert`` (bench ``column_trimmed``) at every corner, and the tests of ``make trim``.
+   * - D5
+     - A regulated ring rail or a buffered replica would be a feedback circuit without a stability or start-up row.
+     - medium
+     - Every added loop gets a phase-margin row and every added reference a start-up row. The column keeps the first ring and the unbuffered 1:4 replica, which add neither.
+     - Rows ``vi_stability`` and ``vco_startup``.

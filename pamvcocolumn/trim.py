@@ -111,19 +111,27 @@ def row_levels(step_v, higher_v=HIGHER_LEVEL_V):
     return tuple(sorted((higher_v - abs(step_v), higher_v)))
 
 
-def measure_gain(row, trim_code, steps_v=STEPS_V, higher_v=HIGHER_LEVEL_V, mapper=map):
-    """Gain in codes/mV from two test rows at one trim code, and the rows as run."""
+def measure_gain(row, trim_code, steps_v=STEPS_V, higher_v=HIGHER_LEVEL_V, mapper=map, repeats=1):
+    """Gain in codes/mV from test rows at one trim code, each level run `repeats` times, and the rows as run.
+
+    A simulated row carries no noise, so one row a level is enough there. On silicon a single row gives the slope
+    to about 0.24% rms, and 64 rows a level bring that to about 0.03%.
+    """
     small, large = sorted(abs(step) for step in steps_v)
     if large - small <= 0:
         raise TrimError("the two test steps are equal")
-    levels = [row_levels(step, higher_v) for step in (small, large)]
+    if repeats < 1:
+        raise TrimError(f"{repeats} rows a level")
+    levels = [row_levels(step, higher_v) for step in (small, large) for _ in range(repeats)]
     codes = list(mapper(lambda pair: row(trim_code, *sorted(pair)), levels))
     for code in codes:
         if not isinstance(code, int) or not 0 <= code <= CODE_MAX:
             raise TrimError(f"test row read {code!r}, not a code")
         if code in (0, CODE_MAX):
             raise TrimError(f"test row at trim code {trim_code} read {code}, the end of the range")
-    gain = (codes[1] - codes[0]) / ((large - small) * 1e3)
+    mean_small = sum(codes[:repeats]) / repeats
+    mean_large = sum(codes[repeats:]) / repeats
+    gain = (mean_large - mean_small) / ((large - small) * 1e3)
     if gain <= 0:
         raise TrimError(f"gain {gain:.4g} codes/mV at trim code {trim_code}: the code falls with the step")
     rows = [{"trim_code": trim_code, "lower_v": low, "higher_v": high, "code": code}
@@ -131,13 +139,14 @@ def measure_gain(row, trim_code, steps_v=STEPS_V, higher_v=HIGHER_LEVEL_V, mappe
     return gain, rows
 
 
-def trim(row, corner, ratio, first_code=NOMINAL_CODE, steps_v=STEPS_V, higher_v=HIGHER_LEVEL_V, mapper=map):
+def trim(row, corner, ratio, first_code=NOMINAL_CODE, steps_v=STEPS_V, higher_v=HIGHER_LEVEL_V, mapper=map,
+         repeats=1):
     """Record of the trim: gain at the first code, the chosen code and its gain measured again."""
     if not 0 <= first_code <= TRIM_MAX:
         raise TrimError(f"first code {first_code} is outside the bank")
-    gain, rows = measure_gain(row, first_code, steps_v, higher_v, mapper)
+    gain, rows = measure_gain(row, first_code, steps_v, higher_v, mapper, repeats)
     code = chosen_code(gain, first_code, ratio)
-    remeasured, more = measure_gain(row, code, steps_v, higher_v, mapper)
+    remeasured, more = measure_gain(row, code, steps_v, higher_v, mapper, repeats)
     return {
         "corner": corner,
         "unit_ratio": ratio,
@@ -342,6 +351,8 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/trim"))
     parser.add_argument("--record", help="where the record goes (default: trim_record.json in the folder)")
     parser.add_argument("--first-code", type=int, default=NOMINAL_CODE)
+    parser.add_argument("--rows-per-level", type=int, default=1,
+                        help="test rows averaged at each level; simulated rows carry no noise")
     options = parser.parse_args(argv)
     started = time.monotonic()
     folder = Path(options.folder)
@@ -355,7 +366,8 @@ def main(argv=None):
 
     with ThreadPoolExecutor(PROCESSES) as pool:
         rows = SpiceRows(header, netlist, folder)
-        record = trim(rows, options.corner, ratio, options.first_code, mapper=pool.map)
+        record = trim(rows, options.corner, ratio, options.first_code, mapper=pool.map,
+                      repeats=options.rows_per_level)
     path = Path(options.record) if options.record else folder / "trim_record.json"
     write_record(record, path)
     read_record(path)

@@ -261,3 +261,25 @@ def test_an_extracted_netlist_gives_the_same_ratio():
     extracted = extracted.replace(".subckt divider col vg", ".subckt divider col vg\nXdummy col col cap_cmim l=2.85u w=2.85u", 1)
     assert extracted != schematic
     assert trim.unit_ratio(extracted) == pytest.approx(trim.unit_ratio(schematic), rel=1e-12)
+
+
+def test_rows_averaged_at_each_level_cancel_a_dither():
+    straight = synthetic_column(1.9)
+    count = []
+
+    def dithered(trim_code, lower_v, higher_v):
+        count.append(1)
+        return straight(trim_code, lower_v, higher_v) + (3 if len(count) % 2 else -3)
+
+    single, _ = trim.measure_gain(dithered, 0)
+    count.clear()
+    averaged, rows = trim.measure_gain(dithered, 0, repeats=4)
+    exact, _ = trim.measure_gain(straight, 0)
+    assert len(rows) == 8
+    assert averaged == pytest.approx(exact, abs=1e-12)
+    assert abs(single - exact) > 5 / 288
+
+
+def test_no_rows_a_level_fails():
+    with pytest.raises(trim.TrimError):
+        trim.measure_gain(synthetic_column(1.9), 0, repeats=0)
