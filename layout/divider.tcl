@@ -174,7 +174,4 @@ foreach net {vbias drst vdd vddpix vss} {
     incr n
 }
 
-cellname delete (UNNAMED)
-select top cell
-writeall force
-quit -noprompt
+save_cell

@@ -118,3 +118,21 @@ proc draw_tracks {tracks} {
         rect m3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
     }
 }
+
+# one channel track a net, 0.8 um apart, from the given height down
+proc channel_tracks {nets top} {
+    set tracks [dict create]
+    set track_y $top
+    foreach net $nets {
+        dict set tracks $net $track_y
+        set track_y [expr {$track_y - 0.8}]
+    }
+    return $tracks
+}
+
+proc save_cell {} {
+    cellname delete (UNNAMED)
+    select top cell
+    writeall force
+    quit -noprompt
+}

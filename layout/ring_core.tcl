@@ -91,12 +91,7 @@ proc slice {side y devices nets} {
 
     # every channel starts below the tallest device of all, so that channels
     # keep their heights in both columns
-    set tracks [dict create]
-    set track_y [expr {$y + $bottom - 1.0}]
-    foreach net $nets {
-        dict set tracks $net $track_y
-        set track_y [expr {$track_y - 0.8}]
-    }
+    set tracks [channel_tracks $nets [expr {$y + $bottom - 1.0}]]
     set reach [dict create]
     route_row $placed $tracks
     foreach net $nets {
@@ -199,7 +194,4 @@ foreach net $ports {
     incr n
 }
 
-cellname delete (UNNAMED)
-select top cell
-writeall force
-quit -noprompt
+save_cell

@@ -167,7 +167,4 @@ foreach net {vdd vddpix vss} index {9 10 11} {
     pin $net m4 [expr {$x - 0.3}] $low [expr {$x + 0.3}] [expr {$low + 0.6}] $index
 }
 
-cellname delete (UNNAMED)
-select top cell
-writeall force
-quit -noprompt
+save_cell

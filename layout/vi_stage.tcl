@@ -45,12 +45,7 @@ foreach {name nets_of} $row {
 set row_end $x
 
 set nets {vss vdd vg vbp en drive feedback iout source}
-set tracks [dict create]
-set track_y [expr {$device_y + $lowest - 1.0}]
-foreach net $nets {
-    dict set tracks $net $track_y
-    set track_y [expr {$track_y - 0.8}]
-}
+set tracks [channel_tracks $nets [expr {$device_y + $lowest - 1.0}]]
 set reach [dict create]
 route_row $devices $tracks
 
@@ -58,7 +53,7 @@ route_row $devices $tracks
 # generator brings up to metal2, and its guard ring rise to their tracks
 set half_length [lindex $resistor_ring 3]
 set head [expr {$half_length - 0.71}]
-set resistor_y [expr {$track_y - 2.0}]
+set resistor_y [expr {$device_y + $lowest - 1.0 - 0.8 * [llength $nets] - 2.0}]
 set resistor_x [expr {$half_length + 1.0}]
 box values 0 0 0 0
 box position [um $resistor_x] [um $resistor_y]
@@ -100,7 +95,4 @@ foreach net {vg vbp en drive feedback iout vdd vss} {
     incr n
 }
 
-cellname delete (UNNAMED)
-select top cell
-writeall force
-quit -noprompt
+save_cell
