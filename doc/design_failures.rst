@@ -170,3 +170,11 @@ On bench ``ring`` (schematic, R_s at 0.5/74 um) the current-fed ring held the su
 Ring kept in the column
 -----------------------
 The current-fed ring was not taken into the column. In a hand run of the ``fmax`` deck at tt and 85 C with its outputs printed every 20 ns, the fed rail kept oscillating around 0.70 V after the step of a saturated pixel, while ``ring_clk`` and ``ring0`` sat at ``vdd``: the level shifters stopped following the ring. The counters then stop in the reset window, so a saturated pixel would read far below full scale. Together with its 15 uW of extra power and bench run times about twice those of the first ring (``trim`` 486 to 522 s against 269 to 357 s for the first ring, both on the same shared machine), this outweighed its gains in supply rejection and in reach at ss_cold. The column keeps the first ring with the 1:4 replica, and the current-fed ring's figures stand above as attempts. The items of the ring over corners stay open in ``signoff/pending`` with the first ring's figures.
+
+Trim check at ff_hot
+--------------------
+The ``trim`` bench at ff_hot (schematic core with the extracted divider and bank, run in ``make crossings``) predicted code 42 from the gains at codes 0 and 63, and its check at code 42 read -0.49% against the aim of +0.15%, so the span at that code was 82.75 MHz against 83 MHz. The prediction takes the gain as linear in the code, while the first ring's tuning curve bends by about 11 LSB at ff_hot, so the gain between the codes 0 and 63 is not a straight line. The row ``vco_span`` stays open with the ring's bow.
+
+Gain of a trim made at 27 C
+---------------------------
+A trim made at tt and 27 C (code 24) gave 1.9705 codes/mV at -20 C, 1.73% below its gain at 27 C, and 0.31% below at 85 C (``make crossings``, bench ``gain``, schematic). The gain peaks near 27 C, and the cold end lies beyond the 1% of ``gain_error``. The parts that move it with temperature (the rppd of the degeneration, the loop gain and the ring's frequency per current) were not separated at these temperatures, and the drift is open in ``signoff/pending``.

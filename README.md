@@ -91,41 +91,62 @@ The divider, the trim bank, the V-to-I stage and the VCO are drawn by short Magi
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, no layout yet) in ngspice at the typical corner (tt, 1.2 V, 3.3 V pixel supply, 27 C), unless its row says otherwise. Each names the `signoff sim` bench that made it. Nothing here comes from an extracted layout or from the Python model, which is not built yet. The open items are listed in `signoff/pending`.
+Every figure below comes from one whole `.ci/run` on a clean clone (8 cores, 22 December 2026), from the `signoff run` of `signoff/pamvcocolumn.toml`, unless its row names another run. The divider and the trim bank are extracted from their layouts (capacitance only), and every other cell is its schematic (xschem netlists with junction areas and estimated wire loads). The corners are tt (1.2 V, 3.3 V pixel supply, 27 C), ss_cold (1.08 V, 3.15 V, -20 C, resistors and capacitors at wcs) and ff_hot (1.32 V, 3.45 V, 85 C, bcs). Nothing here comes from the Python model, which is not built yet. Every miss is listed in `signoff/pending`.
 
-| Row of the specification | Limit | Figure | Bench, corner |
+| Row of the specification | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| gain_error, after the trim search | +-1% | +0.26% (code 24) | -5.88% (code 63, beyond the bank) | -0.49% (code 42) | `trim` |
+| gain_mismatch, 20 fixed-seed samples | +-1% | -0.10% to +0.65% | | | `trim` |
+| trim_step | <= 1% | 0.92% | 1.11% | 0.99% | `trim_step` |
+| trim_coverage | >= 0% | 17.45% | -5.88% | 14.48% | `trim` |
+| vco_span at the trimmed code | >= 83 MHz | 83.18 MHz | 78.43 MHz | 82.75 MHz | `trim` |
+| inl at the corner's own trim code | <= 5 LSB (stretch 2) | 0.66 LSB | 10.17 LSB | 12.0 LSB | `tuning` |
+| vco_fmax at -20 C and 85 C | <= 500 MHz | 365.6 to 384.3 MHz | 241.1 to 273.5 MHz | 394.2 to 404.3 MHz | `fmax` |
+| vi_stability, reset level and top of the swing | >= 60 deg | 83.7 deg | 82.1 deg | 85.1 deg | `vi_loop` |
+| vco_startup | <= 200 ns | 80.1 ns | 76.8 ns | 75.9 ns | `vco_start` |
+| read_noise, estimate from .noise without the ring's jitter, all at 85 C | <= 500 uV (stretch 350) | 368.8 uV at 85 C | 390.9 uV at 85 C | 346.5 uV at 85 C | `noise` |
+| power_transistor, both supplies over one row at swing 0.25 | <= 160 uW | 103.9 uW (core 70.7, pixel supplies 33.2) | | | `column` |
+| convert_typical, mid-scale row at code 25 | +-25 LSB | +2.35 LSB (code 512 for 250.8 mV) | | | `column` |
+| convert, mid-scale row after the production trim | +-8 LSB | -1.65 LSB (code 25) | -17.1 LSB (code 63) | -14.5 LSB (code 46) | `column_trimmed` |
+| model_agreement, straight-line stand-in for the model | +-4 LSB | -5.4 to +2.0 LSB | +1.1 to +10.0 LSB | -16.7 to +0.9 LSB | `agreement` |
+
+The project's own rows, from the same run:
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| pixel_lag, reset level after a full-scale frame against a dark one | +-0.5 mV | 0 mV | 0 mV | 0 mV | `pixel` |
+| pixel_dark, column swing of a dark pixel | +-2 mV | 0.01 mV | 0.004 mV | 0.01 mV | `pixel` |
+| sink_headroom, full-scale column above 0.45 V | >= 0 | 108.6 mV | 41.0 mV | 182.3 mV | `pixel` |
+| follower_gain | >= 0.8 | 0.837 | 0.834 | 0.838 | `pixel` |
+| replica_impedance at 100 kHz | <= 20 kOhm | 12.9 kOhm | 13.5 kOhm | 12.4 kOhm | `ring` |
+| ring_supply, code moved per mV of `vdd` | +-0.2 LSB/mV | -1.00 | +0.37 | -0.68 | `ring` |
+| ring_inl, frequency against stage current | <= 1.5 LSB | 1.23 LSB | 7.12 LSB | 13.09 LSB | `ring` |
+| ring_reset_frequency | 100 to 160 MHz | 85.7 MHz | 79.2 MHz | 73.3 MHz | `ring` |
+
+The drawn cells, each in its own configuration: the divider passes (ratio within 1% of the schematic's, DRC and LVS clean, and the planted fault `layout_divider_swap` caught by LVS and by the ratio row), the V-to-I stage passes, the trim bank's unit step reaches 0.986% against 0.90% at ff_hot, and the drawn VCO's ring spans only 20.9 to 28.7 MHz. The planted fault `pixel_soft_reset` fails `pixel_lag`, as it must.
+
+The untrimmed gain at the nominal code 25 lies 1.0% above target at tt, 25.4% below at ss_cold and 12.0% below at ff_hot (gains at codes 0 and 63 of bench `trim`: 1.651 and 2.579 codes/mV at tt, 1.235 and 1.882 at ss_cold, 1.410 and 2.290 at ff_hot). `make crossings` adds six crossings of the ranges and the drift of a trim made at 27 C, in `doc/crossings.rst`. The spread by its parts is in `doc/gain_spread.rst`.
+
+Rows of the whole column outside CI (`signoff sim ... column`, schematic core with the extracted divider and bank): a dark row reads 10 at tt, ss_cold and ff_hot against the pedestal of 8, and a row at swing 0.475 reads 959 at tt (473.9 mV) and does not clip at ss_cold (717, 473.5 mV) or ff_hot (832, 473.5 mV) at the nominal code. The reset residue of `vg` when `drst` falls is 0.47 mV in the CI run's row at tt.
+
+### Run time
+
+The whole `.ci/run` took 75.8 minutes of wall time on a clean clone with 8 cores, 554 core-minutes of user time, against the aim of 45 minutes. Each bench's core-minutes below add up the run time of every ngspice process of the bench in that run, on a machine with every core busy. `signoff` starts runs in the order of the locked rows, so the longest benches (`column_trimmed`, `agreement`) started last.
+
+| Bench | Runs | Minutes per run | Core-minutes |
 |---|---|---|---|
-| convert_typical: mid-scale code against 2.0 codes/mV x column swing, code 25 | +-25 LSB | +1.34 LSB (code 511 for a 250.8 mV swing) | `column`, tt |
-| gain_error: gain after the trim search | +-1% | +0.29% (code 24) at tt, +0.06% (code 43) at ff_hot; about -6.5% at ss_cold, out of the bank's reach | `trim`, each corner |
-| gain_mismatch: 20 fixed-seed mismatch samples | +-1% | +0.06% to +0.76% | `trim`, tt |
-| trim_coverage | >= 0% | 17.0% at tt, 14.0% at ff_hot, about -6.5% at ss_cold | `trim`, each corner |
-| trim_step | <= 1% | 0.89% at tt, 0.83% at ss_cold, 0.94% at ff_hot | `trim_step`, each corner |
-| vco_span at the trimmed code | >= 83 MHz | 83.06 MHz at tt, 83.07 MHz at ff_hot, short at ss_cold | `trim`, each corner |
-| inl at the corner's own trim code | <= 5 LSB (stretch 2) | 2.11 LSB at tt, 11.1 at ss_cold, 11.5 at ff_hot | `tuning`, each corner |
-| vco_fmax at -20 C and 85 C | <= 500 MHz | 158 to 194 MHz | `tuning`, each corner |
-| vi_stability | >= 60 deg | 84.4 deg worst (ss_cold, top of the swing) | `vi_loop`, each corner |
-| vco_startup | <= 200 ns | 79 ns at tt, 76 ns at ss_cold, 75 ns at ff_hot | `vco_start`, each corner |
-| read_noise at 85 C, estimate from .noise without the ring's jitter | <= 500 uV (stretch 350) | 381 uV at tt, 403 at ss_cold, 359 at ff_hot | `noise`, each corner |
-| power_transistor, both supplies over one row | <= 160 uW | 94.2 uW (core 61.0, pixel supply 33.2) | `column`, tt, swing 0.25 |
-| model_agreement, straight-line stand-in for the model | +-4 LSB | -1.6, -5.4 and -6.3 LSB at tt; up to -20 LSB at ff_hot | `agreement`, each corner |
+| `trim` (two codes and a check, the span) | 23 | 6.9 to 10.4 | 219 |
+| `agreement` (block run and one row) | 9 | 9.5 to 14.1 | 103 |
+| `column_trimmed` (two test rows in parallel, then one pixel row) | 3 | 31.7 to 33.0 | 98 |
+| `trim_step` (eleven codes) | 3 | 25.5 to 27.1 | 79 |
+| `tuning` | 3 | 14.1 to 15.0 | 43 |
+| `fmax` | 6 | 2.2 to 3.0 | 15 |
+| `column` (one row) | 1 | 11.3 | 11 |
+| `ring` | 3 | 3.0 to 3.1 | 9 |
+| `vco_start` | 3 | 1.5 to 1.8 | 5 |
+| `pixel`, `noise`, `vi_loop` | 9 | under 0.2 | 1 |
 
-Not run yet, because their parts are not built: `convert` (production trim), `logic_bench`, `logic_reset`, the flow's slack, routing and `logic_power`, and the goal `column_power_uw`. The reset residue of `vg` when `drst` falls is 0.79 mV at tt (`column`, swing 0.25).
-
-A dark row reads 10 at tt, ss_cold and ff_hot (column swing -0.06, -0.05 and +0.08 mV; `column` at swing 0), against the pedestal of 8. The 2 codes come from the conversion at zero swing. Row `pixel_dark` of the `pixel` bench, the dark column swing with the row driver's shutter timing, is 0.01 mV at tt, 0.004 mV at ss_cold and 0.01 mV at ff_hot, and spans -1.5 to +1.21 mV (sigma 0.74 mV) over 20 mismatch samples at tt. A row at swing 0.475 reads 959 for a 473.9 mV column swing (`column`, tt), so the full swing does not clip.
-
-Each bench prints its own run time as `runtime_s`. In one whole `signoff run` on 8 cores, with eight runs in parallel, one run of each took:
-
-| Bench | Run time |
-|---|---|
-| `tuning` | 420 to 540 s |
-| `trim` (search of four runs and the span) | about 300 s |
-| `trim_step` (eleven codes) | about 760 s |
-| `noise` | about 1 s |
-| `vi_loop` | under 1 s |
-| `vco_start` | 60 to 70 s |
-| `power` (one row of the whole column) | about 420 s |
-| `agreement` (block run and one row) | 470 to 530 s |
-| `column` (one row of the whole column) | about 15 minutes when every core is busy |
+A row of the whole column runs with a 100 ps step limit, a looser step than the blocks' benches use (50 ps), because a row at 50 ps has twice the time points. At 100 ps the ring reads about 0.3% slow (code 924 against 927 at swing 0.475 and tt), and the column's own trim rows run at the same step, so the trim cancels it in row `convert` (design failure "Step limit of the column rows").
 
 ## Fresh machine
 
@@ -135,13 +156,13 @@ The main job converts dark, mid-scale and near-full-scale pixels with the whole 
 make deps column
 ```
 
-The tests build everything from source, run `signoff run` on `signoff/pamvcocolumn.toml`, the project's pytest and the Icarus testbench of the conversion control, print a Yosys count of the flip-flops on each clock, and print `signoff/pending`:
+The tests build everything from source, draw the cells, run `signoff run` on every configuration in `signoff/` (the column, the divider, the trim bank, the V-to-I stage and the VCO), the project's pytest and the Icarus testbench of the conversion control, print a Yosys count of the flip-flops on each clock, and print `signoff/pending`:
 
 ```
 make deps test
 ```
 
-`make deps` installs Debian's `make` and `patch` and the Python package with pytest. `.ci/run` runs the same two steps.
+`make deps` installs Debian's `make` and `patch` and the Python package with pytest. `.ci/run` runs the same two steps. `make trim` runs the production trim at typical, and `make crossings` (about 23 minutes on 8 cores) rewrites `doc/crossings.rst`.
 
 ## Tools
 
@@ -151,6 +172,7 @@ make deps test
 | ngspice 45 with XSPICE and `d_cosim` (Icarus `ivlng`) | every bench |
 | Icarus Verilog 13 | the conversion control in co-simulation and its testbench |
 | xschem | netlists of the leaf cells |
+| Magic, Netgen, KLayout | drawn cells, their extraction, LVS and pictures |
 | Yosys with `read_slang` | flip-flop count of the conversion control |
 | Python 3 with NumPy and pytest | measurements, post-processing of benches, the `agreement` bench |
 | IHP SG13G2 open PDK under `$PDK_ROOT` | device models, standard cells |
