@@ -91,12 +91,12 @@ The plan of the column was reviewed before any design work by reading the requir
      - A column falling from the previous reset level left up to 2 mV of residue on ``vg`` at ss_cold, with the replica above its 20 kOhm.
      - high
      - The replica runs at 1:4 (32 units, four rppd in parallel).
-     - Bench ``ring`` prints the replica's output impedance, and bench ``column`` prints ``vg_reset_residue_mv`` for a bright row that follows a preceding row at its reset level.
+     - Row ``replica_impedance`` (bench ``ring``): 12.4 to 13.5 kOhm over the corners. Bench ``column`` prints ``vg_reset_residue_mv`` for a bright row that follows a preceding row at its reset level: 0.71 mV at ss_cold and swing 0.475.
    * - C5, D2
      - A whole CI run took about 55 minutes before the corners, the production trim and the model were added, and the plan's budget came to about 577 core-minutes.
      - high
      - ``fmax`` on its own bench, ``power_transistor`` from the ``column`` run, benches ordered longest first, two codes and a check in the trim search, the production trim's test rows as parallel processes, and the column's step at 100 ps.
-     - The README's table of run times from a whole run and the wall time of ``.ci/run``.
+     - The README's table of run times from a whole run. The whole ``.ci/run`` took 75.8 minutes on 8 cores, above the aim of 45, with ``trim`` at 219 core-minutes; listed in ``signoff/pending``.
    * - C6
      - ``vco_fmax`` covered only the top of the 0.5 V swing, while a saturated pixel moves the column by up to three times that.
      - medium
