@@ -9,7 +9,11 @@ CONFIGS := $(SIGNOFF) signoff/divider.toml signoff/trim_bank.toml signoff/vi_sta
 .PHONY: all deps netlist rtl stat logic-tb column trim crossings test clean layout pictures
 all: netlist rtl
 
-netlist: $(NETLISTS) $(LVS_NETLISTS)
+netlist: $(NETLISTS) $(LVS_NETLISTS) build/spice/phase_latch_input.spice
+
+# the ring's load in the block benches
+build/spice/phase_latch_input.spice: build/spice/phase_latch.spice pamvcocolumn/latch_input.py
+	$(PYTHON) -m pamvcocolumn.latch_input $< >$@
 
 # xschem exits 1 without a netlist when HOME has no .xschem
 build/spice/vco.spice build/lvs/vco.spice: xschem/vi_stage.sch xschem/ring_core.sch

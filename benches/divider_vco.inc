@@ -56,24 +56,15 @@ xdiv col vg vbias drst vdd vddpix 0 divider
 xbank col vg trim0 trim1 trim2 trim3 trim4 trim5 vdd vddpix 0 trim_bank
 xbias iref_vco vbias vbp vdd 0 vco_bias
 xvco vg vbp en ring0 ring1 ring2 ring3 ring4 ring_clk vdd 0 vco
-xlatch ring0 ring1 ring2 ring3 ring4 strobe ph0 ph1 ph2 ph3 ph4 vdd 0 phase_latch
-* estimated wire loads from the ring's outputs to the phase latch
+* the phase latch as the ring sees it while strobe is low, and estimated wires to it
+.include $ROOT/build/spice/phase_latch_input.spice
+xlatch ring0 ring1 ring2 ring3 ring4 strobe vdd 0 phase_latch_input
 cout0 ring0 0 2f
 cout1 ring1 0 2f
 cout2 ring2 0 2f
 cout3 ring3 0 2f
 cout4 ring4 0 2f
 
-* the logic's input buffers, as the column loads ring_clk and the phases
+* the logic's input buffers, as the column loads ring_clk
 xclk1 clk_n ring_clk vdd 0 sg13g2_inv_1
 xclk2 clk_logic clk_n vdd 0 sg13g2_inv_1
-xph0a ph0_n ph0 vdd 0 sg13g2_inv_1
-xph0b ph0_logic ph0_n vdd 0 sg13g2_inv_1
-xph1a ph1_n ph1 vdd 0 sg13g2_inv_1
-xph1b ph1_logic ph1_n vdd 0 sg13g2_inv_1
-xph2a ph2_n ph2 vdd 0 sg13g2_inv_1
-xph2b ph2_logic ph2_n vdd 0 sg13g2_inv_1
-xph3a ph3_n ph3 vdd 0 sg13g2_inv_1
-xph3b ph3_logic ph3_n vdd 0 sg13g2_inv_1
-xph4a ph4_n ph4 vdd 0 sg13g2_inv_1
-xph4b ph4_logic ph4_n vdd 0 sg13g2_inv_1

@@ -7,6 +7,7 @@
 
 .control
 shell 'date +%s.%N > start_time'
+save v(ring_clk) v(half) v(vg)
 let cycles = 10
 
 * column reset at its floor, then the step of a saturated pixel, three times the swing

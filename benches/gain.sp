@@ -7,6 +7,7 @@
 
 .control
 shell 'date +%s.%N > start_time'
+save v(ring_clk) v(half)
 let lsb = 1/(10*1.2e-6)
 let cycles = 10
 alterparam lv0 = 0.106

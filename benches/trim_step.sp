@@ -7,6 +7,7 @@
 
 .control
 shell 'date +%s.%N > start_time'
+save v(ring_clk) v(half)
 shell 'rm -f trim_gains.txt'
 let lsb = 1/(10*1.2e-6)
 let cycles = 10

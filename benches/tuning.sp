@@ -7,6 +7,7 @@
 
 .control
 shell 'date +%s.%N > start_time'
+save v(ring_clk) v(half)
 shell 'rm -f staircase.txt'
 let target = 2.0
 let lsb = 1/(10*1.2e-6)

@@ -15,6 +15,7 @@ from .measure import MeasurementError
 PEDESTAL = 8
 GAIN_RUN = """.control
 shell 'date +%s.%N > start_time'
+save v(ring_clk) v(half)
 tran 50p 0.69u 0 50p
 meas tran s0 when v(ring_clk)=v(half) rise=1 td=250n
 meas tran e0 when v(ring_clk)=v(half) rise=11 td=250n to=420n
