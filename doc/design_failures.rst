@@ -75,6 +75,10 @@ Step limit of the column rows
 -----------------------------
 A row of the whole column at a 50 ps step limit took about 11 minutes on a busy machine, which would have put the CI run near 50 minutes on 8 cores. The time goes into model evaluation (93 of 106 s of a 0.8 us piece at tt was matrix load, 16,500 time points at three iterations each, all set by the step limit), so neither KLU nor a looser truncation tolerance helps, and with no step limit the ring read 2.3% slow. The column rows now run at a 100 ps limit, which halves the time points. The cost is a small, systematic slowing of the ring: in the same row at swing 0.475 and tt the code was 924 at 100 ps against 927 at 50 ps, and on the divider and VCO bench the gain at code 25 read 1.9763 codes/mV at 100 ps, 1.9820 at 50 ps and 1.9834 at 25 ps, an error that falls with the square of the step. The block benches keep 50 ps, because their gains feed the 1% rows, and the column's own trim rows run at the column's step, so the trim cancels the error in row ``convert``.
 
+Run time of the trim bench
+--------------------------
+In the whole CI run the ``trim`` bench took 219 core-minutes, 23 runs of 6.9 to 10.4 minutes, against about 3 minutes a run in the architecture's CPU table. A hand run of one of its transients at tt (0.69 us, 50 ps, idle machine) took 96 s: 13,832 time points, every one set by the step limit, 3.4 iterations a point, and 85 of the 94 s of analysis in matrix load, so the time is set by the number of transistors. The phase latch held 105 of the bench's 290 MOS devices. While ``strobe`` is low only its input stage (the input inverter, the input pair, the tail and the two precharge devices of each phase) reaches the ring, because the precharge holds the input pair's drains at ``vdd``. The block benches now load the ring with that stage alone, cut from the latch's netlist at build time, and drop the buffers on the latch's outputs. Both frequencies of the transient stayed within 1e-6 of the whole latch's, and the transient took 71 s. Without any latch load it took 57 s, but the gain moved by 0.11%. Saving only the measured nodes removed another 9%. The span is now taken in the trim's check transient after the gain's two levels, instead of in a fourth transient. A whole trim run at tt took 290 s against 412 s (``signoff sim`` bench ``trim``, schematic core with extracted divider and bank), with the same code and gain and a span of 83.10 MHz against 83.18 MHz. Ten cycles remain in every frequency, because the ring's frequency still rises by about 0.05% over 50 ns of dwell and a shorter count would read that drift as scatter.
+
 Column bench over its run-time limit
 ------------------------------------
 In the first whole sign-off run, with every core busy, the column bench's two rows took more than the 30 minutes that a run may take by default, and row ``convert_typical`` got no value. The bench now has a 90-minute limit.

@@ -91,7 +91,7 @@ The plan of the column was reviewed before any design work by reading the requir
      - A column falling from the previous reset level left up to 2 mV of residue on ``vg`` at ss_cold, with the replica above its 20 kOhm.
      - high
      - The replica runs at 1:4 (32 units, four rppd in parallel).
-     - Row ``replica_impedance`` (bench ``ring``): 12.4 to 13.5 kOhm over the corners. Bench ``column`` prints ``vg_reset_residue_mv`` for a bright row that follows a preceding row at its reset level: 0.71 mV at ss_cold and swing 0.475.
+     - Row ``replica_impedance`` (bench ``ring``): 12.4 to 13.5 kOhm over the corners. Bench ``column`` prints ``vg_reset_residue_mv`` for a bright row that follows a preceding row at its reset level: 0.71 mV at ss_cold and 1.09 mV at ff_hot, both at swing 0.475 (``signoff sim`` bench ``column``, schematic core with the extracted divider and bank).
    * - C5, D2
      - A whole CI run took about 55 minutes before the corners, the production trim and the model were added, and the plan's budget came to about 577 core-minutes.
      - high

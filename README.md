@@ -127,7 +127,7 @@ The drawn cells, each in its own configuration: the divider passes (ratio within
 
 The untrimmed gain at the nominal code 25 lies 1.0% above target at tt, 25.4% below at ss_cold and 12.0% below at ff_hot (gains at codes 0 and 63 of bench `trim`: 1.651 and 2.579 codes/mV at tt, 1.235 and 1.882 at ss_cold, 1.410 and 2.290 at ff_hot). `make crossings` adds six crossings of the ranges and the drift of a trim made at 27 C, in `doc/crossings.rst`. The spread by its parts is in `doc/gain_spread.rst`.
 
-Rows of the whole column outside CI, on the same clean clone after the run (schematic core with the extracted divider and bank): `make column` at tt read a dark row as 10 against the pedestal of 8 (column swing -0.06 mV), a row at swing 0.25 as 512 and a row at 0.475 as 960 (473.9 mV, no clipping), in 8.3 minutes of wall time. A bright row at ss_cold (swing 0.475, `signoff sim ... column --corner ss_cold`) left 0.71 mV between `vg` and `vbias` when `drst` fell and read 717 at the nominal code 25, untrimmed, without clipping. Dark rows at ss_cold and ff_hot read 10 in an earlier run with the replica at 1:2 (design failure "Dark level from the select step").
+Rows of the whole column outside CI, on the same clean clone after the run (schematic core with the extracted divider and bank): `make column` at tt read a dark row as 10 against the pedestal of 8 (column swing -0.06 mV), a row at swing 0.25 as 512 and a row at 0.475 as 960 (473.9 mV, no clipping), in 8.3 minutes of wall time. A bright row at ss_cold (swing 0.475, `signoff sim ... column --corner ss_cold`) left 0.71 mV between `vg` and `vbias` when `drst` fell and read 717 at the nominal code 25, untrimmed, without clipping. With the replica at 1:4, dark rows read 10 at ss_cold and ff_hot (column swing -0.05 and +0.08 mV), and rows at 0.475 read 717 and 833 at the nominal code, untrimmed, with 0.71 and 1.09 mV between `vg` and `vbias` when `drst` fell (`signoff sim ... column --at swing=0,0.475`, schematic core with the extracted divider and bank, run after the CI run).
 
 ### Run time
 
