@@ -1,194 +1,347 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-# device sizes as in the schematic: type, finger width, length, fingers
+# device sizes as in the schematic: type, width, length and the side of the
+# generator's gate contact; the others get straight poly drawn here
 set sizes {
-    diode    {nmos 2 1 2}
-    copy     {nmos 1 1 1}
-    pdiode   {pmos 2 1 1}
-    disable  {pmos 0.5 0.13 1}
-    disablen {nmos 0.3 0.13 1}
-    sp       {pmos 4 1 1}
-    p        {pmos 1 0.13 1}
-    n        {nmos 0.5 0.13 1}
-    sn       {nmos 2 1 1}
-    reset    {nmos 0.3 0.13 1}
-    bufp     {pmos 1.2 0.13 1}
-    bufn     {nmos 0.6 0.13 1}
-    outp     {pmos 1 0.13 1}
-    outn     {nmos 0.5 0.13 1}
-    clkp     {pmos 1 0.13 1}
-    clkn     {nmos 0.5 0.13 1}
+    inverter_p {pmos 1 0.13 none}
+    inverter_n {nmos 0.5 0.13 none}
+    starve_p   {pmos 4 1 top}
+    starve_n   {nmos 2 1 bottom}
+    reset      {nmos 0.3 0.13 bottom}
+    buffer_p   {pmos 1.2 0.13 none}
+    buffer_n   {nmos 0.6 0.13 none}
+    output_p   {pmos 1 0.13 none}
+    output_n   {nmos 0.5 0.13 none}
+    pdiode     {pmos 2 1 top}
+    copy       {nmos 1 1 bottom}
+    diode      {nmos 2 1 bottom}
+    disable_p  {pmos 0.5 0.13 none}
+    disable_n  {nmos 0.3 0.13 none}
 }
 set stages 5
 
-set bare {viagate 0 set_y_to_guard 0.7}
+# generated devices without guard rings; the ring shares tap strips
 set cells [dict create]
-set outlines [dict create]
 dict for {name size} $sizes {
-    lassign $size type width length
-    set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $width l $length guard 1 {*}$bare]
-    dict set cells $name $cell
-    if {![dict exists $outlines $cell]} {
-        dict set outlines $cell [outline $cell]
-    }
+    lassign $size type width length contact
+    set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $width l $length \
+        guard 0 viagate 0 viasrc 0 viadrn 0 \
+        topc [expr {$contact eq "top"}] botc [expr {$contact eq "bottom"}]]
+    load $cell -silent
+    box values 0 0 0 0
+    findlabel D
+    lassign [box values] drain_x centre_y
+    findlabel S
+    set source_x [lindex [box values] 0]
+    dict set cells $name [list $cell [expr {($drain_x + $source_x) / 2.0}] $centre_y]
 }
 
 load ring_core -silent
 
-# two columns of slices facing a channel of metal4 buses, each row ordered
-# from the buses outwards; the stages run up the left column from the bias
-# slice and down the right one, so that no ring node crosses more than a
-# pitch, and the right column sits half a pitch higher, so that the tracks
-# of the two columns never share a height where they reach their buses
-set ports {iout en ring0 ring1 ring2 ring3 ring4 ring_clk vdd vss}
-set buses {en_b vbpr node4 node0 node1 node2 node3 iout vdd vss}
-set bus_places [dict create]
-set bus_place 0.0
-foreach net $buses {
-    dict set bus_places $net $bus_place
-    set bus_place [expr {$bus_place + ([string match node* $net] ? 2.4 : 1.2)}]
-}
-set bus_low [dict create]
-set bus_high [dict create]
+# rows: the n row hangs below y = 0 and the p row stands on the channel
+set channel 2.55
+set gap 0.25
+set tracks {0.4 1.0 1.6 2.2}
+set local_y 0.35
+set iout_y -2.55
+set ptap_y -3.4
+set vbpr_y [expr {$channel + 4.55}]
+set ntap_y [expr {$channel + 5.2}]
 
-set stage_row {p sp n sn reset bufp bufn outp outn clkp clkn}
-set width 1.0
-foreach name $stage_row {
-    lassign [dict get $outlines [dict get $cells $name] bbox] left - right -
-    set width [expr {$width + $right - $left + 2.4}]
+proc size_of {name part} {
+    global sizes
+    lassign [dict get $sizes $name] type width length contact
+    return [dict get [dict create type $type width $width length $length contact $contact] $part]
 }
-set bus_left [expr {$width + 1.5}]
-set bus_x [expr {$bus_left + 1.5}]
-set bus_right [expr {$bus_x + $bus_place + 1.5}]
-set outer [dict create left 0.0 right [expr {$bus_right + $width}]]
 
-# one row of devices over its own channel, placed from the buses outwards
-# on the given side; each device is a list of its name in the size table
-# and its drain, gate, source and bulk nets, and a device of several fingers
-# repeats once a finger
-proc slice {side y devices nets} {
-    global sizes cells outlines reach buses bus_x bus_left bus_right bus_places bus_low bus_high ports outer bottom
-    set x [expr {$side eq "left" ? $bus_left : $bus_right}]
-    set placed {}
-    foreach device $devices {
-        lassign $device name terminals
-        set cell [dict get $cells $name]
-        lassign [dict get $outlines $cell bbox] left - right -
-        for {set finger 0} {$finger < [lindex [dict get $sizes $name] 3]} {incr finger} {
-            if {$side eq "left"} {
-                set x [expr {$x - $right - 1.2}]
-                lappend placed [list $cell $x $y $terminals]
-                place $cell $x $y
-                set x [expr {$x + $left - 1.2}]
-            } else {
-                set x [expr {$x - $left + 1.2}]
-                lappend placed [list $cell $x $y $terminals]
-                place $cell $x $y
-                set x [expr {$x + $right + 1.2}]
-            }
-        }
+# places a device with its diffusion at x, against the channel, and returns
+# the x of its left and right contacts
+proc device {name x} {
+    global cells channel
+    lassign [dict get $cells $name] cell offset_x offset_y
+    set width [size_of $name width]
+    if {[size_of $name type] eq "nmos"} {
+        set y [expr {-$width / 2.0}]
+    } else {
+        set y [expr {$channel + $width / 2.0}]
     }
+    place $cell [expr {$x - $offset_x}] [expr {$y - $offset_y}]
+    set reach [expr {[size_of $name length] / 2.0 + 0.19}]
+    return [list [expr {$x - $reach}] [expr {$x + $reach}]]
+}
 
-    # every channel starts below the tallest device of all, so that channels
-    # keep their heights in both columns
-    set tracks [channel_tracks $nets [expr {$y + $bottom - 1.0}]]
-    set reach [dict create]
-    route_row $placed $tracks
-    foreach net $nets {
-        if {$net in $ports} {
-            track_reach $net [dict get $outer $side]
-        }
-        if {$net ni $buses} continue
-        set bus [expr {$bus_x + [dict get $bus_places $net]}]
-        set track [dict get $tracks $net]
-        square via3 $bus $track 0.3
-        track_reach $net $bus
-        if {![dict exists $bus_low $net]} {
-            dict set bus_low $net $track
-            dict set bus_high $net $track
-        }
-        dict set bus_low $net [expr {min([dict get $bus_low $net], $track)}]
-        dict set bus_high $net [expr {max([dict get $bus_high $net], $track)}]
+# metal1 over a contact, and the contact's span in y
+proc contact_span {name} {
+    global channel
+    set width [size_of $name width]
+    if {[size_of $name type] eq "nmos"} {
+        return [list [expr {-$width + 0.07}] -0.07]
     }
-    draw_tracks $tracks
-    return $tracks
+    return [list [expr {$channel + 0.07}] [expr {$channel + $width - 0.07}]]
 }
 
-set top 0.0
-set bottom 0.0
-dict for {name cell} $cells {
-    lassign [dict get $outlines $cell bbox] - low - high
-    set top [expr {max($top, $high)}]
-    set bottom [expr {min($bottom, $low)}]
+proc contact_metal {name x} {
+    lassign [contact_span $name] low high
+    rect m1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
 }
-# the right column's channels lie between the left column's, so a pitch
-# holds two channels of twelve tracks at least
-set channel [expr {12 * 0.8}]
-set pitch [expr {max($top - $bottom + 1.0 + $channel, 2 * ($channel + 0.8))}]
 
-# bias slice: mirror references and the enable inverter
-set bias_tracks [slice left 0.0 {
-    {pdiode {vbpr vbpr vdd vdd}}
-    {copy {vbpr iout vss vss}}
-    {diode {iout iout vss vss}}
-    {disablen {en_b en vss vss}}
-    {disable {en_b en vdd vdd}}
-} {vss vdd iout vbpr en en_b}]
+# a supply drop from a contact to its tap strip; beside a gate contact of a
+# long device it keeps to the outer edge of the diffusion
+proc drop {name x {side 0}} {
+    global ptap_y ntap_y
+    lassign [contact_span $name] low high
+    contact_metal $name $x
+    if {$side == 0} {
+        set left [expr {$x - 0.1}]
+        set right [expr {$x + 0.1}]
+    } else {
+        set left [expr {$side > 0 ? $x - 0.01 : $x - 0.17}]
+        set right [expr {$left + 0.18}]
+    }
+    if {[size_of $name type] eq "nmos"} {
+        rect m1 $left $ptap_y $right $high
+    } else {
+        rect m1 $left $low $right $ntap_y
+    }
+}
+
+# metal1 between two neighbouring contacts of one net
+proc bridge {left_name left_x right_name right_x} {
+    lassign [contact_span $left_name] low_a high_a
+    lassign [contact_span $right_name] low_b high_b
+    rect m1 $left_x [expr {max($low_a, $low_b)}] $right_x [expr {min($high_a, $high_b)}]
+    contact_metal $left_name $left_x
+    contact_metal $right_name $right_x
+}
+
+# straight poly from the n gate to the p gate
+proc gate_strip {x length} {
+    global channel
+    set half [expr {$length / 2.0}]
+    rect poly [expr {$x - $half}] 0 [expr {$x + $half}] $channel
+}
+
+# poly contact at x y, joined to the gate strip at gate_x
+proc gate_contact {gate_x x y} {
+    rect poly [expr {min($gate_x, $x)}] [expr {$y - 0.15}] [expr {max($gate_x, $x)}] [expr {$y + 0.15}]
+    square poly $x $y 0.3
+    square pc $x $y 0.16
+    square m1 $x $y 0.3
+}
+
+proc via1_at {x y} {
+    square m1 $x $y 0.3
+    square via1 $x $y 0.2
+    square m2 $x $y 0.3
+}
+
+proc via2_at {x y} {
+    square m2 $x $y 0.38
+    square via2 $x $y 0.2
+    square m3 $x $y 0.38
+}
+
+# output drains: metal2 from the n drain to the p drain, under the ring
+# nodes' metal3, with the port on metal3 over the p drain
+proc output_rail {n_name p_name x} {
+    global channel
+    set n_y [expr {-[size_of $n_name width] / 2.0}]
+    set p_y [expr {$channel + [size_of $p_name width] / 2.0}]
+    contact_metal $n_name $x
+    contact_metal $p_name $x
+    via1_at $x $n_y
+    via1_at $x $p_y
+    rect m2 [expr {$x - 0.15}] $n_y [expr {$x + 0.15}] $p_y
+    via2_at $x $p_y
+    return [list $x $p_y]
+}
+
+proc long_contact_via {name x y} {
+    # gate contact of a long device, taken to a bus on metal2
+    set contact_y [expr {[size_of $name type] eq "nmos" ? -[size_of $name width] - 0.22 : $::channel + [size_of $name width] + 0.22}]
+    rect m1 [expr {$x - 0.15}] [expr {min($y, $contact_y)}] [expr {$x + 0.15}] [expr {max($y, $contact_y)}]
+    via1_at $x $y
+}
+
+set step [expr {0.81 + $gap}]
 set pins [dict create]
-foreach net {iout en vdd vss} {
-    dict set pins $net [list [dict get $outer left] [dict get $bias_tracks $net]]
-}
 
-# stages; stage 0 drives ring_clk and takes the enable at its reset device,
-# the others drive spares
-set places {{left 1} {left 2} {right 2} {right 1} {right 0}}
-for {set stage 0} {$stage < $stages} {incr stage} {
-    lassign [lindex $places $stage] side row
-    set y [expr {($row + ($side eq "right" ? 0.5 : 0.0)) * $pitch}]
-    set previous node[expr {($stage + $stages - 1) % $stages}]
-    set node node$stage
-    set clock [expr {$stage == 0 ? "ring_clk" : "spare$stage"}]
-    set hold [expr {$stage == 0 ? "en_b" : "vss"}]
-    set nets [list $previous $node pside$stage nside$stage buffer$stage ring$stage $clock vbpr iout vss vdd]
+# bias: two diode units, the copy under the pmos diode, the enable inverter
+set x 0.8
+foreach unit {0 1} {
+    set x [expr {$x + 0.84}]
+    lassign [device diode $x] left right
+    rect m1 [expr {$left - 0.17}] -2.3 [expr {$left + 0.01}] -0.07
+    rect m1 [expr {$left - 0.17}] -2.3 [expr {$x - 0.3}] -2.14
+    contact_metal diode $left
+    long_contact_via diode $x $iout_y
+    drop diode $right 1
+    set x [expr {$x + 0.84 + $gap + 0.05}]
+}
+set x [expr {$x + 0.84}]
+set copy_x $x
+lassign [device copy $x] left right
+device pdiode $x
+contact_metal copy $left
+contact_metal pdiode $left
+rect m1 [expr {$left - 0.1}] [expr {-1 + 0.07}] [expr {$left + 0.1}] [expr {$channel + 1.93}]
+long_contact_via copy $x $iout_y
+drop copy $right 1
+drop pdiode $right 1
+rect m1 [expr {$left - 0.17}] $channel [expr {$left + 0.01}] [expr {$channel + 2.3}]
+rect m1 [expr {$left - 0.17}] [expr {$channel + 2.14}] [expr {$x - 0.3}] [expr {$channel + 2.3}]
+long_contact_via pdiode $x $vbpr_y
+set x [expr {$x + 0.84 + $gap + 0.405}]
+
+set disable_x $x
+lassign [device disable_n $x] left right
+device disable_p $x
+gate_strip $x 0.13
+gate_contact $x [expr {$x + 0.2}] [lindex $tracks 2]
+via1_at [expr {$x + 0.2}] [lindex $tracks 2]
+contact_metal disable_n $left
+contact_metal disable_p $left
+rect m1 [expr {$left - 0.1}] -0.23 [expr {$left + 0.1}] [expr {$channel + 0.43}]
+via1_at $left [lindex $tracks 1]
+via2_at $left [lindex $tracks 1]
+set enable_b_x $left
+drop disable_n $right
+drop disable_p $right
+set x [expr {$x + 0.405 + $gap}]
+set ring_left $x
+
+# enable input on metal2 to the left edge
+rect m2 0 [expr {[lindex $tracks 2] - 0.1}] [expr {$disable_x + 0.2}] [expr {[lindex $tracks 2] + 0.1}]
+dict set pins en [list 0 [lindex $tracks 2]]
+
+# stages folded into one row, so that every ring node reaches the next
+# stage within two slices: the slices hold stages 0 4 1 3 2
+set order {0 4 1 3 2}
+set pitch [expr {0.51 + 3 * $step + 0.81 + $gap + 1.68 + $gap}]
+set inverter_x [dict create]
+for {set place 0} {$place < $stages} {incr place} {
+    set stage [lindex $order $place]
+    set x0 [expr {$ring_left + $place * $pitch}]
+    set output_x [expr {$x0 + 0.405}]
+    set clock_x [expr {$output_x + 0.51}]
+    set buffer_x [expr {$clock_x + $step}]
+    set reset_x [expr {$buffer_x + $step}]
+    set invert_x [expr {$reset_x + $step}]
+    set starve_x [expr {$invert_x + 0.405 + $gap + 0.84}]
+    dict set inverter_x $stage $invert_x
+
+    # output and clock stages on one diffusion around their supply
+    # contact, gates joined by a poly bar
+    lassign [device output_n $output_x] ring_x output_supply
+    device output_p $output_x
+    lassign [device output_n $clock_x] - clock_drain
+    device output_p $clock_x
+    gate_strip $output_x 0.13
+    gate_strip $clock_x 0.13
+    rect poly $output_x [expr {$local_y - 0.15}] $clock_x [expr {$local_y + 0.15}]
+    set bar_x [expr {($output_x + $clock_x) / 2.0}]
+    gate_contact $bar_x $bar_x $local_y
+    foreach name {output_n output_p} {
+        drop $name $output_supply
+    }
+    set ring_pin [output_rail output_n output_p $ring_x]
+    set clock_pin [output_rail output_n output_p $clock_drain]
+    dict set pins ring$stage $ring_pin
     if {$stage == 0} {
-        lappend nets en_b
+        dict set pins ring_clk $clock_pin
     }
-    set tracks [slice $side $y [list \
-        [list p [list $node $previous pside$stage vdd]] \
-        [list sp [list pside$stage vbpr vdd vdd]] \
-        [list n [list $node $previous nside$stage vss]] \
-        [list sn [list nside$stage iout vss vss]] \
-        [list reset [list $node $hold vss vss]] \
-        [list bufp [list buffer$stage $node vdd vdd]] \
-        [list bufn [list buffer$stage $node vss vss]] \
-        [list outp [list ring$stage buffer$stage vdd vdd]] \
-        [list outn [list ring$stage buffer$stage vss vss]] \
-        [list clkp [list $clock buffer$stage vdd vdd]] \
-        [list clkn [list $clock buffer$stage vss vss]] \
-    ] $nets]
-    dict set pins ring$stage [list [dict get $outer $side] [dict get $tracks ring$stage]]
+
+    # buffer: drain on the left, supply on the right
+    lassign [device buffer_n $buffer_x] buffer_drain buffer_supply
+    device buffer_p $buffer_x
+    gate_strip $buffer_x 0.13
+    gate_contact $buffer_x [expr {$buffer_x + 0.2}] $local_y
+    contact_metal buffer_n $buffer_drain
+    contact_metal buffer_p $buffer_drain
+    rect m1 [expr {$buffer_drain - 0.1}] -0.53 [expr {$buffer_drain + 0.1}] [expr {$channel + 1.13}]
+    rect m1 [expr {$bar_x - 0.15}] [expr {$local_y - 0.1}] $buffer_drain [expr {$local_y + 0.1}]
+    drop buffer_n $buffer_supply
+    drop buffer_p $buffer_supply
+
+    # reset, sharing the buffer's ground
+    lassign [device reset $reset_x] reset_ground reset_node
+    bridge buffer_n $buffer_supply reset $reset_ground
+    set gate_y [expr {-0.3 - 0.22}]
     if {$stage == 0} {
-        dict set pins ring_clk [list [dict get $outer $side] [dict get $tracks ring_clk]]
+        rect m1 [expr {$reset_x - 0.13}] -0.95 [expr {$reset_x + 0.13}] -0.44
+        via1_at $reset_x -0.8
+        rect m2 [expr {$reset_x - 0.15}] -0.8 [expr {$reset_x + 0.15}] [lindex $tracks 1]
+        via2_at $reset_x [lindex $tracks 1]
+        rect m3 [expr {$enable_b_x - 0.15}] [expr {[lindex $tracks 1] - 0.1}] [expr {$reset_x + 0.15}] [expr {[lindex $tracks 1] + 0.1}]
+    } else {
+        rect m1 [expr {$buffer_supply - 0.1}] -0.6 [expr {$reset_x + 0.13}] -0.44
     }
-}
 
-# every node bus spans at least a pitch, for equal loads on the ring
+    # inverter and starvers; the ring node leaves on the drain's metal1
+    lassign [device inverter_n $invert_x] node_x side_x
+    device inverter_p $invert_x
+    gate_strip $invert_x 0.13
+    bridge reset $reset_node inverter_n $node_x
+    contact_metal inverter_p $node_x
+    rect m1 [expr {$node_x - 0.1}] -0.43 [expr {$node_x + 0.1}] [expr {$channel + 0.93}]
+    rect m1 [expr {$buffer_x + 0.05}] [expr {$local_y - 0.1}] [expr {$node_x + 0.1}] [expr {$local_y + 0.1}]
+    lassign [device starve_n $starve_x] starve_side starve_supply
+    device starve_p $starve_x
+    bridge inverter_n $side_x starve_n $starve_side
+    bridge inverter_p $side_x starve_p $starve_side
+    long_contact_via starve_n $starve_x $iout_y
+    long_contact_via starve_p $starve_x $vbpr_y
+    drop starve_n $starve_supply 1
+    drop starve_p $starve_supply 1
+}
+set ring_right [expr {$ring_left + $stages * $pitch}]
+
+# ring nodes on metal3 tracks, each from its drain to the next gate; two
+# nodes pass every slice, and their tracks are chosen at least two pitches
+# apart, because coupling to the other node was a third of a node's load
+set node_tracks {0 0 1 1 2 3 3 3 4 3}
+set taken [dict create]
 for {set stage 0} {$stage < $stages} {incr stage} {
-    set net node$stage
-    set low [dict get $bus_low $net]
-    if {[dict get $bus_high $net] - $low < 0.5 * $pitch} {
-        dict set bus_low $net [expr {[dict get $bus_high $net] - $pitch}]
+    set next [expr {($stage + 1) % $stages}]
+    set from [expr {[dict get $inverter_x $stage] - 0.255}]
+    set to [expr {[dict get $inverter_x $next] + 0.4}]
+    set low [expr {min($from, $to) - 0.19}]
+    set high [expr {max($from, $to) + 0.19}]
+    set track [lindex $tracks [dict get $node_tracks $stage]]
+    foreach span [dict get [dict merge [dict create $track {}] $taken] $track] {
+        lassign $span other_low other_high
+        if {$low < $other_high + 0.21 && $other_low < $high + 0.21} {
+            error "node$stage overlaps another node on its track"
+        }
     }
+    dict lappend taken $track [list $low $high]
+    via1_at $from $track
+    via2_at $from $track
+    gate_contact [dict get $inverter_x $next] $to $track
+    via1_at $to $track
+    via2_at $to $track
+    rect m3 $low [expr {$track - 0.1}] $high [expr {$track + 0.1}]
 }
 
-foreach net $buses {
-    set bus [expr {$bus_x + [dict get $bus_places $net]}]
-    rect m4 [expr {$bus - 0.3}] [expr {[dict get $bus_low $net] - 0.3}] [expr {$bus + 0.3}] [expr {[dict get $bus_high $net] + 0.3}]
+# supply and bias rails across the whole ring
+set right_end [expr {$ring_right + 0.2}]
+rect m2 0 [expr {$iout_y - 0.15}] [expr {$ring_right - $gap - 0.84}] [expr {$iout_y + 0.15}]
+rect m2 [expr {$copy_x - 0.15}] [expr {$vbpr_y - 0.15}] [expr {$ring_right - $gap - 0.84}] [expr {$vbpr_y + 0.15}]
+foreach {kind y} [list psd $ptap_y nsd $ntap_y] {
+    rect $kind 0.6 [expr {$y - 0.15}] $right_end [expr {$y + 0.15}]
+    rect [expr {$kind eq "psd" ? "psc" : "nsc"}] 0.67 [expr {$y - 0.08}] [expr {$right_end - 0.07}] [expr {$y + 0.08}]
+    rect m1 0 [expr {$y - 0.15}] $right_end [expr {$y + 0.15}]
+}
+rect nwell 0.3 [expr {$channel - 0.31}] [expr {$right_end + 0.3}] [expr {$ntap_y + 0.45}]
+
+foreach {net y from to} [list vss $ptap_y 1 3 vdd $ntap_y 1 3 iout $iout_y 2 3 en [lindex $tracks 2] 2 3] {
+    stack 0.2 $y $from $to
+    dict set pins $net [list 0 $y]
 }
 
-# ports, in the schematic's order, at the outer ends of their tracks
+# ports, in the schematic's order
 set n 1
-foreach net $ports {
+foreach net {iout en ring0 ring1 ring2 ring3 ring4 ring_clk vdd vss} {
     lassign [dict get $pins $net] x y
     pin $net m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $n
     incr n
