@@ -145,7 +145,61 @@ Magic writes an rppd without its EXTBlock (111/0), so the first extraction of th
 
 Wire loads of the drawn ring
 ----------------------------
-The ring was drawn from the kit generator's devices, each in its own guard ring, one row a stage over a channel of Metal3 tracks, with Metal4 buses between the rows. Every ring node (``node0`` to ``node4``) then carried 19.0 to 19.4 fF of extracted wiring against the schematic's 1 fF estimate, the starvers' drain nodes 3.6 to 5.3 fF and the buffer nodes about 12 fF. In ``signoff run signoff/vco.toml`` (bench ``vco_cell``, extracted) the ring ran at 31.6 MHz at tt with 0.45 V on the gate, against 122.2 MHz for the netlist without wire estimates (``signoff sim signoff/vco.toml vco_cell --schematic``), and the span for a 0.19 V step fell to 26.6 MHz at tt and 20.9 MHz at ss_cold, against 125.2 and 94.1 MHz and the 83 MHz that the column needs. The first arrangement, with the stages stacked in one column and the ring's own devices at the far end of each row from the buses, gave 34.7 to 40.8 fF. With those devices next to the buses it gave 18.7 to 20.3 fF and a span of 26.3 MHz at tt. The two columns of stages now drawn, facing the buses so that no node crosses more than one row pitch, changed little, because the load comes from the perimeter of the node's tracks (about 65 um of Metal3) and drops (about 40 um of Metal2), which routing every row through its own channel needs whatever the order. The ring is therefore not returned to the column, and row ``ring_span`` stays open. The ring needs a packed layout with shared wells and diffusion and no guard ring a device, or sizes that hold the span with the node load that a layout gives.
+The first drawn ring took the kit generator's devices, each in its own guard ring, one row a stage over a channel of Metal3 tracks, with Metal4 buses between the rows. Every ring node (``node0`` to ``node4``) then carried 19.0 to 19.4 fF of extracted wiring against the schematic's 1 fF estimate. The load came from the perimeter of each node's channel tracks (about 65 um of Metal3) and drops (about 40 um of Metal2), which routing every row through its own channel needs whatever the order of the rows, so two rearrangements of the rows gave 18.7 to 40.8 fF. In ``signoff run signoff/vco.toml`` (bench ``vco_cell``, extracted) the span for a 0.19 V step was 26.6 MHz at tt, 20.9 MHz at ss_cold and 28.7 MHz at ff_hot.
+
+The ring is now packed. The five stages stand side by side in one row pair, the pmos row in one n-well, with one tap strip a supply for the whole ring and no guard ring a device. The slices hold the stages in the order 0, 4, 1, 3, 2, so that no ring node runs further than two slices (6.7 um each). Each gate pair is one straight poly strip across the channel between the rows, the output and clock devices of a stage share their supply contact, and each ring node leaves its drains on Metal1 to its own buffer and on one Metal3 track to the next stage's gate. Shared diffusion between starver and switch was not tried, because where the two widths differ the narrower switch's poly end would lie 0.04 um from the starver's diffusion. They keep a contact each, joined on Metal1.
+
+The first packed layout ran the nodes on Metal2 tracks 0.4 um apart and gave 2.9 to 4.5 fF a node, 0.7 um apart 2.7 to 3.8 fF, and on Metal3 2.7 to 3.6 fF. About a third of the load of a node that runs two slices was then coupling to the other node in the same slices, so the two nodes that pass a slice now lie on tracks at least 1.2 um apart. Nodes 2 and 4 reach the next stage within one slice and carry less. Capacitance to all nets in the extracted netlist of ``signoff run signoff/vco.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring
+   * - ``node0``
+     - 3.26 fF
+   * - ``node1``
+     - 3.36 fF
+   * - ``node2``
+     - 2.68 fF
+   * - ``node3``
+     - 3.37 fF
+   * - ``node4``
+     - 2.60 fF
+   * - ``pside0`` to ``pside4``
+     - 0.60 to 0.66 fF
+   * - ``nside0`` to ``nside4``
+     - 0.32 to 0.36 fF
+   * - ``buffer0`` to ``buffer4``
+     - 1.62 to 1.63 fF
+
+The devices on a ring node (the next stage's gates, the buffer's gates and the three drains) load it with 5.9 to 6.4 fF at tt between 0.1 and 1.1 V, from a small-signal run at 100 MHz (plain ngspice, schematic sizes), so the layout adds 40 to 57% to the devices' own load where the schematic's estimate added 16 to 17%. The span of the packed ring, extracted, against the netlist that ``signoff/vco.toml`` compares, which holds no wire estimate (``signoff sim signoff/vco.toml vco_cell --schematic``; ff_hot was not run again here):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted span
+     - Extracted reset-level frequency
+     - Schematic span
+     - Schematic reset-level frequency
+   * - tt
+     - 99.9 MHz
+     - 104.4 MHz
+     - 125.2 MHz
+     - 122.2 MHz
+   * - ss_cold
+     - 74.9 MHz
+     - 53.4 MHz
+     - 94.1 MHz
+     - 65.7 MHz
+   * - ff_hot
+     - 104.2 MHz
+     - 141.1 MHz
+     - 122.8 MHz
+     -
+
+Row ``ring_span`` is met at tt and ff_hot but missed at ss_cold by 8.1 MHz. Shorter tracks alone will not bring the nodes near the 1 fF estimate, because the part of a node's load that does not grow with its track (drain metal, gate strip, contacts and local wiring) comes to about 1.9 fF, judged from the nodes that run one slice and two. The span at ss_cold needs sizes or degeneration chosen with the layout's node load in the schematic.
 
 First ring against the supply and the corners
 ---------------------------------------------

@@ -266,7 +266,6 @@ for {set place 0} {$place < $stages} {incr place} {
     # reset, sharing the buffer's ground
     lassign [device reset $reset_x] reset_ground reset_node
     bridge buffer_n $buffer_supply reset $reset_ground
-    set gate_y [expr {-0.3 - 0.22}]
     if {$stage == 0} {
         rect m1 [expr {$reset_x - 0.13}] -0.95 [expr {$reset_x + 0.13}] -0.44
         via1_at $reset_x -0.8
@@ -297,7 +296,7 @@ for {set place 0} {$place < $stages} {incr place} {
 set ring_right [expr {$ring_left + $stages * $pitch}]
 
 # ring nodes on metal3 tracks, each from its drain to the next gate; two
-# nodes pass every slice, and their tracks are chosen at least two pitches
+# nodes pass every slice, and their tracks are chosen two track pitches or more
 # apart, because coupling to the other node was a third of a node's load
 set node_tracks {0 0 1 1 2 3 3 3 4 3}
 set taken [dict create]

@@ -80,7 +80,7 @@ While a pixel is deselected, its follower's source node floats up towards the ph
 
 ## Layout
 
-The divider, the trim bank, the V-to-I stage and the VCO are drawn by short Magic Tcl scripts under `layout/`, and each has a configuration of kind analog in `signoff/` with one row on that cell alone. The column's benches run the divider and the trim bank extracted (capacitance only). The drawn VCO passes DRC and LVS, but its ring nodes carry about 19 fF of wiring each and the extracted ring spans only about a third of the frequency that the column needs, so the column keeps the VCO's schematic (`signoff/pending`). `make pictures` writes the PNGs in `doc/`.
+The divider, the trim bank, the V-to-I stage and the VCO are drawn by short Magic Tcl scripts under `layout/`, and each has a configuration of kind analog in `signoff/` with one row on that cell alone. The column's benches run the divider and the trim bank extracted (capacitance only). The drawn VCO passes DRC and LVS. Its packed ring nodes carry 2.6 to 3.4 fF of wiring each, and the extracted ring spans 99.9 MHz at tt but 74.9 MHz at ss_cold against the 83 MHz that the column needs, so the column keeps the VCO's schematic (`signoff/pending`). `make pictures` writes the PNGs in `doc/`.
 
 | Cell | Picture |
 |---|---|
@@ -123,7 +123,7 @@ The project's own rows, from the same run:
 | ring_inl, frequency against stage current | <= 1.5 LSB | 1.23 LSB | 7.12 LSB | 13.09 LSB | `ring` |
 | ring_reset_frequency | 100 to 160 MHz | 85.7 MHz | 79.2 MHz | 73.3 MHz | `ring` |
 
-The drawn cells, each in its own configuration: the divider passes (ratio within 1% of the schematic's, DRC and LVS clean, and the planted fault `layout_divider_swap` caught by LVS and by the ratio row), the V-to-I stage passes, the trim bank's unit step reaches 0.986% against 0.90% at ff_hot, and the drawn VCO's ring spans only 20.9 to 28.7 MHz. Its ring nodes carry about 19 fF of wiring against the 1 fF estimate in the schematic, so every schematic figure of the ring above is optimistic until the ring is drawn compactly. The planted fault `pixel_soft_reset` fails `pixel_lag`, as it must.
+The drawn cells, each in its own configuration: the divider passes (ratio within 1% of the schematic's, DRC and LVS clean, and the planted fault `layout_divider_swap` caught by LVS and by the ratio row), the V-to-I stage passes, the trim bank's unit step reaches 0.986% against 0.90% at ff_hot, and the drawn VCO's ring spans 74.9 to 104.2 MHz, short of 83 MHz at ss_cold. Its ring nodes carry 2.6 to 3.4 fF of wiring against the 1 fF estimate in the schematic, so every schematic figure of the ring above is optimistic until the estimate is raised to what the layout gives. The planted fault `pixel_soft_reset` fails `pixel_lag`, as it must.
 
 The untrimmed gain at the nominal code 25 lies 1.0% above target at tt, 25.4% below at ss_cold and 12.0% below at ff_hot (gains at codes 0 and 63 of bench `trim`: 1.651 and 2.579 codes/mV at tt, 1.235 and 1.882 at ss_cold, 1.410 and 2.290 at ff_hot). `make crossings` adds six crossings of the ranges and the drift of a trim made at 27 C, in `doc/crossings.rst`. The spread by its parts is in `doc/gain_spread.rst`.
 
