@@ -3,7 +3,7 @@
 shell 'date +%s.%N > start_time'
 save v(vdd) v(vddpix) v(vrst) v(vtest) v(col) v(drst) v(half) v(xcol.vg) v(xcol.vbias) i(vtester) i(vvdd) i(vvddpix) i(vvrst) i(irefcol) i(irefvco)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-tran 100p 3.36u 0 100p
+tran 50p 3.36u 0 50p
 
 * code after the reset window, row start at cycle 0 = 310 ns
 meas tran c0 find v(code0) at=3.35u
