@@ -73,7 +73,49 @@ Gear integration at ``reltol=1e-3`` with 100 ps steps read the ring 0.5% slow ag
 
 Step limit of the column rows
 -----------------------------
-A row of the whole column at a 50 ps step limit took about 11 minutes on a busy machine, which would have put the CI run near 50 minutes on 8 cores. The time goes into model evaluation (93 of 106 s of a 0.8 us piece at tt was matrix load, 16,500 time points at three iterations each, all set by the step limit), so neither KLU nor a looser truncation tolerance helps, and with no step limit the ring read 2.3% slow. The column rows now run at a 100 ps limit, which halves the time points. The cost is a small, systematic slowing of the ring: in the same row at swing 0.475 and tt the code was 924 at 100 ps against 927 at 50 ps, and on the divider and VCO bench the gain at code 25 read 1.9763 codes/mV at 100 ps, 1.9820 at 50 ps and 1.9834 at 25 ps, an error that falls with the square of the step. The block benches keep 50 ps, because their gains feed the 1% rows, and the column's own trim rows run at the column's step, so the trim cancels the error in row ``convert``.
+A row of the whole column at a 50 ps step limit took about 11 minutes on a busy machine, which would have put the CI run near 50 minutes on 8 cores. The time goes into model evaluation (93 of 106 s of a 0.8 us piece at tt was matrix load, 16,500 time points at three iterations each, all set by the step limit), so neither KLU nor a looser truncation tolerance helps, and with no step limit the ring read 2.3% slow. The column rows then ran at a 100 ps limit, which halves the time points. The cost is a small, systematic slowing of the ring: in the same row at swing 0.475 and tt the code was 924 at 100 ps against 927 at 50 ps, and on the divider and VCO bench the gain at code 25 read 1.9763 codes/mV at 100 ps, 1.9820 at 50 ps and 1.9834 at 25 ps, an error that falls with the square of the step. The block benches keep 50 ps, because their gains feed the 1% rows, and the column's own trim rows run at the column's step, so the trim cancels the error in row ``convert``. The column rows are back at 50 ps (see the note below).
+
+Run time of a row at 50 ps
+--------------------------
+A row at 50 ps still takes about three times the 4 minutes that the review asks for, because nearly all of its time is the evaluation of PSP models at a fixed number of time points. The figures below come from hand runs of the ``column`` deck at tt and swing 0.25 (schematic core with the extracted divider, bank and V-to-I stage), with ngspice's ``rusage all``, three runs sharing the machine, and the ring's frequency taken over 100 cycles from 700 ns (signal window) and from 2200 ns (reset window).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - Time points (rejected)
+     - Iterations
+     - Load / solve time
+     - Analysis time
+     - Code
+     - Ring, signal / reset window
+   * - 100 ps
+     - 36,240 (186)
+     - 157,711
+     - 403 s / 7.8 s
+     - 450 s
+     - 512
+     - 85.8930 / 127.2001 MHz
+   * - 50 ps
+     - 69,298 (2)
+     - 242,224
+     - 620 s / 12.2 s
+     - 699 s
+     - 513
+     - 85.8959 / 127.2896 MHz
+   * - 25 ps
+     - 136,481
+     - 429,962
+     - 1072 s
+     - 1211 s
+     - 513
+     - 85.8942 / 127.3066 MHz
+
+Every step limit sets the time points (3.36 us over the limit, plus a few per clock edge), and the load takes about 2.6 ms per iteration. A profile of the 50 ps run (``perf``) put 61% of the samples in the PSP model's own code and 18% in the maths library that it calls, 0.4% in the kit's resistor model and 0.2% in the co-simulated logic (Icarus and the bridges). The matrix solve is under 2% of the time, and KLU ran a 0.6 us piece in 145 s against 138 s for the sparse solver. The deck holds 348 PSP devices: 247 in the column (105 in the phase latch, 60 in the ring, 48 in the trim bank) and 101 in the bench's drivers, row drivers and the second pixel. The OSDI models have no bypass, so a device whose terminals do not move costs as much as one that switches. The ring runs from row start to row end, as the logic holds ``vco_en`` across both windows, so the step limit is needed from 310 ns to the end of the row and leaving it out of the first 310 ns could save at most 9% of the time points. ngspice cannot change the step limit within one transient, and the co-simulated logic does not survive a second transient, so that was not tried.
+
+The difference of the two window frequencies sets the code at about 12 codes per MHz (ten phases over a 1.2 us window). Against the 25 ps run it reads 0.22 codes low at 50 ps and 1.26 codes low at 100 ps, so the 100 ps rows missed the 0.5 LSB aim. The ngspice log shows ``Override trtol to 7``, so the option ``xtrtol`` in the deck does undo XSPICE's reduction to 1. With trtol at 1 and a 1 ns limit, the time step followed the truncation error alone: 50,159 points but 15,719 of them rejected, 246,986 iterations and 880 s, no faster than the 50 ps limit, with the code 0.17 codes low.
+
+The kept change replaces the bench's 13 output inverters of the logic and its two OR gates of the row driver with behavioural sources, and drives the logic's clock straight from its source, which removes 42 of the 348 PSP devices. The buffers that load the ring and the phase latch stay kit cells. In two 0.4 us pieces run side by side, the load per iteration fell from 2.72 to 2.24 ms and the analysis from 61.2 to 49.9 s. The whole row read 513 with a code error of 3.2532 LSB, against 3.2522 LSB at 25 ps and 3.2924 LSB at 50 ps with the kit cells, and the ring at 85.8969 and 127.2903 MHz, 0.23 codes below the 25 ps run like the 50 ps run with the kit cells. The column rows (``column``, ``column_trimmed``, ``agreement`` and the production trim's test rows) now run at 50 ps with these sources.
 
 Column bench over its run-time limit
 ------------------------------------
