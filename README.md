@@ -146,7 +146,7 @@ The whole `.ci/run` took 75.8 minutes of wall time on a clean clone with 8 cores
 | `vco_start` | 3 | 1.5 to 1.8 | 5 |
 | `pixel`, `noise`, `vi_loop` | 9 | under 0.2 | 1 |
 
-A row of the whole column runs with a 100 ps step limit, a looser step than the blocks' benches use (50 ps), because a row at 50 ps has twice the time points. At 100 ps the ring reads about 0.3% slow (code 924 against 927 at swing 0.475 and tt), and the column's own trim rows run at the same step, so the trim cancels it in row `convert` (design failure "Step limit of the column rows").
+A row of the whole column runs with the blocks' 50 ps step limit. Against a row at 25 ps (tt, swing 0.25) the ring's two window frequencies then set the code 0.22 codes low, where a 100 ps limit set it 1.26 codes low. At 50 ps, `signoff sim ... column --corner tt` read 513 (`convert_typical` +3.25 LSB, `power_transistor` 103.65 uW) in 12.6 minutes, and `column_trimmed` at tt chose code 25 and read `convert` +0.26 LSB in 24.0 minutes, both on this shared machine with three ngspice runs at once. A row is therefore about three times the 4 minutes that the CI budget assumes, because its time goes into the PSP models at every time point (design failure "Run time of a row at 50 ps"). The table above comes from the run at 100 ps.
 
 ## Fresh machine
 
