@@ -77,7 +77,7 @@ A row of the whole column at a 50 ps step limit took about 11 minutes on a busy 
 
 Run time of a row at 50 ps
 --------------------------
-A row at 50 ps still takes about three times the 4 minutes that the review asks for, because nearly all of its time is the evaluation of PSP models at a fixed number of time points. The figures below come from hand runs of the ``column`` deck at tt and swing 0.25 (schematic core with the extracted divider, bank and V-to-I stage), with ngspice's ``rusage all``, three runs sharing the machine, and the ring's frequency taken over 100 cycles from 700 ns (signal window) and from 2200 ns (reset window).
+A row at 50 ps still takes about three times the 4 minutes that the review asks for, because nearly all of its time is the evaluation of PSP models at a fixed number of time points. The figures below come from hand runs of the ``column`` deck at tt and swing 0.25 (schematic core with the extracted divider and bank), with ngspice's ``rusage all``, three runs sharing the machine, and the ring's frequency taken over 100 cycles from 700 ns (signal window) and from 2200 ns (reset window).
 
 .. list-table::
    :header-rows: 1
