@@ -99,16 +99,16 @@ Every figure below comes from one whole `.ci/run` on a clean clone (8 cores, 22 
 | gain_mismatch, 20 fixed-seed samples | +-1% | -0.10% to +0.65% | | | `trim` |
 | trim_step | <= 1% | 0.92% | 1.11% | 0.99% | `trim_step` |
 | trim_coverage | >= 0% | 17.45% | -5.88% | 14.48% | `trim` |
-| vco_span at the trimmed code | >= 83 MHz | 83.18 MHz | 78.43 MHz | 82.75 MHz | `trim` |
-| inl at the corner's own trim code | <= 5 LSB (stretch 2) | 0.66 LSB | 10.17 LSB | 12.0 LSB | `tuning` |
+| vco_span at the trimmed code | >= 83 MHz | 83.10 MHz | 78.36 MHz | 82.70 MHz | `trim` |
+| inl at the corner's own trim code | <= 5 LSB (stretch 2) | 0.67 LSB | 10.14 LSB | 12.01 LSB | `tuning` |
 | vco_fmax at -20 C and 85 C | <= 500 MHz | 365.6 to 384.3 MHz | 241.1 to 273.5 MHz | 394.2 to 404.3 MHz | `fmax` |
 | vi_stability, reset level and top of the swing | >= 60 deg | 83.7 deg | 82.1 deg | 85.1 deg | `vi_loop` |
 | vco_startup | <= 200 ns | 80.1 ns | 76.8 ns | 75.9 ns | `vco_start` |
 | read_noise, estimate from .noise without the ring's jitter, all at 85 C | <= 500 uV (stretch 350) | 368.8 uV at 85 C | 390.9 uV at 85 C | 346.5 uV at 85 C | `noise` |
-| power_transistor, both supplies over one row at swing 0.25 | <= 160 uW | 103.9 uW (core 70.7, pixel supplies 33.2) | | | `column` |
-| convert_typical, mid-scale row at code 25 | +-25 LSB | +2.35 LSB (code 512 for 250.8 mV) | | | `column` |
-| convert, mid-scale row after the production trim | +-8 LSB | -1.65 LSB (code 25) | -17.1 LSB (code 63) | -14.5 LSB (code 46) | `column_trimmed` |
-| model_agreement, straight-line stand-in for the model | +-4 LSB | -5.4 to +2.0 LSB | +1.1 to +10.0 LSB | -16.7 to +0.9 LSB | `agreement` |
+| power_transistor, both supplies over one row at swing 0.25 | <= 160 uW | 103.7 uW (core 70.4, pixel supplies 33.2) | | | `column` |
+| convert_typical, mid-scale row at code 25 | +-25 LSB | +3.25 LSB (code 513 for 250.9 mV) | | | `column` |
+| convert, mid-scale row after the production trim | +-8 LSB | +0.26 LSB (code 25) | -16.1 LSB (code 63) | -14.4 LSB (code 46) | `column_trimmed` |
+| model_agreement, straight-line stand-in for the model | +-4 LSB | -2.5 to +2.1 LSB | +2.1 to +10.0 LSB | -16.5 to +2.0 LSB | `agreement` |
 
 The project's own rows, from the same run:
 
@@ -127,26 +127,26 @@ The drawn cells, each in its own configuration: the divider passes (ratio within
 
 The untrimmed gain at the nominal code 25 lies 1.0% above target at tt, 25.4% below at ss_cold and 12.0% below at ff_hot (gains at codes 0 and 63 of bench `trim`: 1.651 and 2.579 codes/mV at tt, 1.235 and 1.882 at ss_cold, 1.410 and 2.290 at ff_hot). `make crossings` adds six crossings of the ranges and the drift of a trim made at 27 C, in `doc/crossings.rst`. The spread by its parts is in `doc/gain_spread.rst`.
 
-Rows of the whole column outside CI, on the same clean clone after the run (schematic core with the extracted divider and bank): `make column` at tt read a dark row as 10 against the pedestal of 8 (column swing -0.06 mV), a row at swing 0.25 as 512 and a row at 0.475 as 960 (473.9 mV, no clipping), in 8.3 minutes of wall time. A bright row at ss_cold (swing 0.475, `signoff sim ... column --corner ss_cold`) left 0.71 mV between `vg` and `vbias` when `drst` fell and read 717 at the nominal code 25, untrimmed, without clipping. With the replica at 1:4, dark rows read 10 at ss_cold and ff_hot (column swing -0.05 and +0.08 mV), and rows at 0.475 read 717 and 833 at the nominal code, untrimmed, with 0.71 and 1.09 mV between `vg` and `vbias` when `drst` fell (`signoff sim ... column --at swing=0,0.475`, schematic core with the extracted divider and bank, run after the CI run).
+Rows of the whole column outside CI, at the earlier 100 ps step limit (schematic core with the extracted divider and bank): `make column` at tt on the clean clone of the run before read a dark row as 10 against the pedestal of 8 (column swing -0.06 mV), a row at swing 0.25 as 512 and a row at 0.475 as 960 (473.9 mV, no clipping), in 8.3 minutes of wall time. A bright row at ss_cold (swing 0.475, `signoff sim ... column --corner ss_cold`) left 0.71 mV between `vg` and `vbias` when `drst` fell and read 717 at the nominal code 25, untrimmed, without clipping. With the replica at 1:4, dark rows read 10 at ss_cold and ff_hot (column swing -0.05 and +0.08 mV), and rows at 0.475 read 717 and 833 at the nominal code, untrimmed, with 0.71 and 1.09 mV between `vg` and `vbias` when `drst` fell (`signoff sim ... column --at swing=0,0.475`, schematic core with the extracted divider and bank, run between the two CI runs).
 
 ### Run time
 
-The whole `.ci/run` took 75.8 minutes of wall time on a clean clone with 8 cores, 554 core-minutes of user time, against the aim of 45 minutes. Each bench's core-minutes below add up the run time of every ngspice process of the bench in that run, on a machine with every core busy. `signoff` starts runs in the order of the locked rows, so the longest benches (`column_trimmed`, `agreement`) started last.
+The whole `.ci/run` took 74.5 minutes of wall time on a clean clone with 8 cores, against the aim of 45 minutes. Each bench's core-minutes below add up the run time of every ngspice process of the bench in that run, on a machine with every core busy (591 core-minutes in all). `signoff` starts runs in the order of the locked rows, so the longest benches (`column_trimmed`, `agreement`) started last.
 
 | Bench | Runs | Minutes per run | Core-minutes |
 |---|---|---|---|
-| `trim` (two codes and a check, the span) | 23 | 6.9 to 10.4 | 219 |
-| `agreement` (block run and one row) | 9 | 9.5 to 14.1 | 103 |
-| `column_trimmed` (two test rows in parallel, then one pixel row) | 3 | 31.7 to 33.0 | 98 |
-| `trim_step` (eleven codes) | 3 | 25.5 to 27.1 | 79 |
-| `tuning` | 3 | 14.1 to 15.0 | 43 |
-| `fmax` | 6 | 2.2 to 3.0 | 15 |
-| `column` (one row) | 1 | 11.3 | 11 |
-| `ring` | 3 | 3.0 to 3.1 | 9 |
-| `vco_start` | 3 | 1.5 to 1.8 | 5 |
-| `pixel`, `noise`, `vi_loop` | 9 | under 0.2 | 1 |
+| `column_trimmed` (two test rows in parallel, then one pixel row) | 3 | 53.2 to 55.4 | 162 |
+| `agreement` (block run and one row) | 9 | 14.1 to 21.2 | 155 |
+| `trim` (two codes, then a check that also takes the span) | 23 | 5.3 to 6.5 | 134 |
+| `trim_step` (eleven codes) | 3 | 17.4 to 21.4 | 60 |
+| `tuning` | 3 | 10.0 to 11.8 | 33 |
+| `column` (one row) | 1 | 18.0 | 18 |
+| `fmax` | 6 | 1.5 to 2.0 | 11 |
+| `ring` | 3 | 3.5 to 4.1 | 11 |
+| `vco_start` | 3 | 1.7 to 2.1 | 6 |
+| `pixel`, `noise`, `vi_loop` | 9 | under 0.3 | 1 |
 
-A row of the whole column runs with the blocks' 50 ps step limit. Against a row at 25 ps (tt, swing 0.25) the ring's two window frequencies then set the code 0.22 codes low, where a 100 ps limit set it 1.26 codes low. At 50 ps, `signoff sim ... column --corner tt` read 513 (`convert_typical` +3.25 LSB, `power_transistor` 103.65 uW) in 12.6 minutes, and `column_trimmed` at tt chose code 25 and read `convert` +0.26 LSB in 24.0 minutes, both on this shared machine with three ngspice runs at once. A row is therefore about three times the 4 minutes that the CI budget assumes, because its time goes into the PSP models at every time point (design failure "Run time of a row at 50 ps"). The table above comes from the run at 100 ps.
+Against the run before (75.8 minutes, 554 core-minutes), the block benches fell from 356 to 238 core-minutes, because they load the ring with the phase latch's input stage alone and take the span in the trim's check (design failure "Run time of the trim bench"). The column rows rose from 212 to 335 core-minutes, because they now run at the blocks' 50 ps step limit instead of 100 ps, which had set the code 1.26 codes low against a 25 ps row (design failure "Run time of a row at 50 ps"). A row's time goes into the PSP models of its 306 transistors at every time point, so a one-row transient takes about 10 minutes on a lightly loaded core against the 4 minutes that the CPU budget assumes.
 
 ## Fresh machine
 
