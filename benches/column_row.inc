@@ -55,21 +55,19 @@ xlogic clk rst_n row_start ring_clk_logic ph0_logic ph1_logic ph2_logic ph3_logi
 .include $ROOT/spice/logic.spice
 
 * the logic's output drivers, restoring the polarity
-* behavioural inverters, because kit cells here cost every time point a model evaluation and no
-* block input needs their drive strength: the row's code moved by 0.01 LSB against the kit cells
-bdrst drst 0 v={vdd}-v(drst_b)
-bstrobe strobe 0 v={vdd}-v(strobe_b)
-bvco_en vco_en 0 v={vdd}-v(vco_en_b)
-bsink_en sink_en 0 v={vdd}-v(sink_en_b)
-btest_en test_en 0 v={vdd}-v(test_en_b)
-btrim0 trim0 0 v={vdd}-v(trim0_b)
-btrim1 trim1 0 v={vdd}-v(trim1_b)
-btrim2 trim2 0 v={vdd}-v(trim2_b)
-btrim3 trim3 0 v={vdd}-v(trim3_b)
-btrim4 trim4 0 v={vdd}-v(trim4_b)
-btrim5 trim5 0 v={vdd}-v(trim5_b)
-bpsel psel 0 v={vdd}-v(psel_b)
-bprst prst 0 v={vdd}-v(prst_b)
+xdrst drst drst_b vdd_drv 0 sg13g2_inv_1
+xstrobe strobe strobe_b vdd_drv 0 sg13g2_inv_1
+xvcoen vco_en vco_en_b vdd_drv 0 sg13g2_inv_1
+xsinken sink_en sink_en_b vdd_drv 0 sg13g2_inv_1
+xtesten test_en test_en_b vdd_drv 0 sg13g2_inv_1
+xtrim0 trim0 trim0_b vdd_drv 0 sg13g2_inv_1
+xtrim1 trim1 trim1_b vdd_drv 0 sg13g2_inv_1
+xtrim2 trim2 trim2_b vdd_drv 0 sg13g2_inv_1
+xtrim3 trim3 trim3_b vdd_drv 0 sg13g2_inv_1
+xtrim4 trim4 trim4_b vdd_drv 0 sg13g2_inv_1
+xtrim5 trim5 trim5_b vdd_drv 0 sg13g2_inv_1
+xpsel psel psel_b vdd_drv 0 sg13g2_inv_1
+xprst prst prst_b vdd_drv 0 sg13g2_inv_1
 
 * the logic's input buffers load the ring outputs and the phase latch
 xringbuf1 ring_clk_n ring_clk vdd_drv 0 sg13g2_inv_1
@@ -89,8 +87,8 @@ xph4buf2 ph4_logic ph4_n vdd_drv 0 sg13g2_inv_1
 * cycles of the row then read, and deselects it a cycle after its reset ends, as the sensor's row driver does
 vshutter shutter 0 pwl(0 0 10n 0 {10n+tedge} {vdd} 170n {vdd} {170n+tedge} 0)
 vshutter_select shutter_select 0 pwl(0 0 10n 0 {10n+tedge} {vdd*(1-testmode)} 190n {vdd*(1-testmode)} {190n+tedge} 0)
-bshutter prst_row 0 v=max(v(prst),v(shutter))
-bshutter_select psel_row 0 v=max(v(psel),v(shutter_select))
+xshutter prst_row prst shutter vdd_drv 0 sg13g2_or2_1
+xshutter_select psel_row psel shutter_select vdd_drv 0 sg13g2_or2_1
 xrow psel_row prst_row sel rst vdd_drv vddpix_drv 0 row_driver
 .include $ROOT/spice/row_driver.spice
 

@@ -115,9 +115,9 @@ Every step limit sets the time points (3.36 us over the limit, plus a few per cl
 
 The difference of the two window frequencies sets the code at about 12 codes per MHz (ten phases over a 1.2 us window). Against the 25 ps run it reads 0.22 codes low at 50 ps and 1.26 codes low at 100 ps, so the 100 ps rows missed the 0.5 LSB aim. The ngspice log shows ``Override trtol to 7``, so the option ``xtrtol`` in the deck does undo XSPICE's reduction to 1. With trtol at 1 and a 1 ns limit, the time step followed the truncation error alone: 50,159 points but 15,719 of them rejected, 246,986 iterations and 880 s, no faster than the 50 ps limit, with the code 0.17 codes low.
 
-The kept change replaces the bench's 13 output inverters of the logic and its two OR gates of the row driver with behavioural sources, and drives the logic's clock straight from its source, which removes 42 of the 348 PSP devices. The buffers that load the ring and the phase latch stay kit cells. In two 0.4 us pieces run side by side, the load per iteration fell from 2.72 to 2.24 ms and the analysis from 61.2 to 49.9 s. Two whole rows run side by side later took 744 s with the kit cells and 638 s with the sources (12.4 and 10.7 minutes of wall time, with one other ngspice run on the machine), so the change saves about 14%. The whole row read 513 with a code error of 3.2532 LSB, against 3.2522 LSB at 25 ps and 3.2924 LSB at 50 ps with the kit cells, and the ring at 85.8969 and 127.2903 MHz, 0.23 codes below the 25 ps run like the 50 ps run with the kit cells. The column rows (``column``, ``column_trimmed``, ``agreement`` and the production trim's test rows) now run at 50 ps with these sources.
+For a while the bench's 13 output inverters of the logic and its two OR gates of the row driver were behavioural sources, and the logic's clock came straight from its source, which removed 42 of the 348 PSP devices. In two 0.4 us pieces run side by side, the load per iteration fell from 2.72 to 2.24 ms, and two whole rows run side by side took 638 s against 744 s with the kit cells, about 14% less, with the code moved by 0.001 LSB at tt. The sources were dropped again, because a source with no output impedance is not what the logic's output cells give the divider's reset switch, the trim bank's level shifters, the phase latch's strobe and the row driver, and the change had been measured at tt only. The output inverters and the OR gates are kit cells again, and only the logic's clock, which no block reads, comes straight from its source.
 
-With both changes, ``signoff sim`` bench ``column`` at tt read 513 (``convert_typical`` +3.25 LSB, ``power_transistor`` 103.65 uW) in 753 s of ngspice time, against +2.35 LSB and 103.9 uW at 100 ps in the last CI run. Bench ``column_trimmed`` at tt read gains of 2.0035 codes/mV at code 25, kept code 25 and read ``convert`` +0.26 LSB, against -1.65 LSB at 100 ps, in 24.0 minutes of wall time. Both runs shared the machine with two other ngspice runs, and neither the ``agreement`` bench nor the other corners were run at 50 ps.
+With the 50 ps step and the behavioural sources, ``signoff sim`` bench ``column`` at tt read 513 (``convert_typical`` +3.25 LSB, ``power_transistor`` 103.65 uW) in 753 s of ngspice time, against +2.35 LSB and 103.9 uW at 100 ps in the last CI run. Bench ``column_trimmed`` at tt read gains of 2.0035 codes/mV at code 25, kept code 25 and read ``convert`` +0.26 LSB, against -1.65 LSB at 100 ps, in 24.0 minutes of wall time. Both runs shared the machine with two other ngspice runs.
 
 Run time of the trim bench
 --------------------------
