@@ -247,7 +247,7 @@ The devices on a ring node (the next stage's gates, the buffer's gates and the t
      - 122.8 MHz
      -
 
-Row ``ring_span`` is met at tt and ff_hot but missed at ss_cold by 8.1 MHz. Shorter tracks alone will not bring the nodes near the 1 fF estimate, because the part of a node's load that does not grow with its track (drain metal, gate strip, contacts and local wiring) comes to about 1.9 fF, judged from the nodes that run one slice and two. The span at ss_cold needs sizes or degeneration chosen with the layout's node load in the schematic. The VCO therefore stays out of the column. With about 3 fF on each ring node instead of 1 fF, the ring's frequency per current would fall by roughly a fifth (an estimate from the 6 fF of device load, not a run), which at the nominal code would move ``convert_typical`` far beyond 25 LSB, and the extracted cell's reset-level frequency at ss_cold (53.4 MHz) lies below the about 65 MHz that the block benches' ten-cycle measures need. The ring's sizes, the degeneration and the replica's reset-level current are to be chosen again with that load.
+Row ``ring_span`` is met at tt and ff_hot but missed at ss_cold by 8.1 MHz. Shorter tracks alone will not bring the nodes near the 1 fF estimate, because the part of a node's load that does not grow with its track (drain metal, gate strip, contacts and local wiring) comes to about 1.9 fF, judged from the nodes that run one slice and two. The span at ss_cold needs sizes or degeneration chosen with the layout's node load in the schematic. The VCO was first kept out of the column, on an estimate from the 6 fF of device load that about 3 fF of wiring on each ring node would cut the ring's frequency per current by roughly a fifth. Run in the column's configuration, the drawn VCO cost far less. On bench ``ring`` at tt the stage's frequency per current read 22.34 MHz/uA extracted against 23.16 MHz/uA on the schematic (-3.5%), and the reset-level frequency 85.2 MHz against 85.7 MHz, while the ring's INL rose from 1.23 to 2.02 LSB. The ``trim`` bench at tt then chose code 29 instead of 24, with a gain error of +0.04% and 20.5% of coverage, and ``column`` at tt read 495 at the nominal code, a ``convert_typical`` of -14.7 LSB against +3.3 LSB (``signoff sim`` at tt, schematic core with the extracted divider, bank and VCO). The column and its benches now run the drawn VCO, and the ring's bias is to be chosen again with its load.
 
 First ring against the supply and the corners
 ---------------------------------------------

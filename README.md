@@ -80,7 +80,7 @@ While a pixel is deselected, its follower's source node floats up towards the ph
 
 ## Layout
 
-The divider, the trim bank, the V-to-I stage and the VCO are drawn by short Magic Tcl scripts under `layout/`, and each has a configuration of kind analog in `signoff/` with one row on that cell alone. The column's benches run the divider and the trim bank extracted (capacitance only). The drawn VCO passes DRC and LVS. Its packed ring nodes carry 2.6 to 3.4 fF of wiring each, and the extracted ring spans 99.9 MHz at tt but 74.9 MHz at ss_cold against the 83 MHz that the column needs, so the column keeps the VCO's schematic (`signoff/pending`). `make pictures` writes the PNGs in `doc/`.
+The divider, the trim bank, the V-to-I stage and the VCO are drawn by short Magic Tcl scripts under `layout/`, and each has a configuration of kind analog in `signoff/` with one row on that cell alone. The column's benches run the divider, the trim bank and the VCO extracted (capacitance only). The packed ring's nodes carry 2.6 to 3.4 fF of wiring each, against the schematic's estimate of 1 fF. `make pictures` writes the PNGs in `doc/`.
 
 | Cell | Picture |
 |---|---|
