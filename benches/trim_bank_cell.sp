@@ -1,4 +1,4 @@
-* trim_bank_cell: unit steps of the bank's coupling from col to vg, against one C_in of 20 kit units
+* trim_bank_cell: unit steps of the bank's coupling from col to vg, against one C_in of 22 kit units
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 
@@ -42,7 +42,7 @@ while n lt length(codes)
   reset
   ac lin 1 100k 100k
   let c_ff = 1e15*mag(i(vvg))/(2*pi*frequency*mag(v(col)))
-  let c_in_ff = 20e15*mag(i(vreference))/(2*pi*frequency)
+  let c_in_ff = 22e15*mag(i(vreference))/(2*pi*frequency)
   if carries[n] eq 1
     let step_pct = 100*(c_ff - $c_last)/c_in_ff
     echo "step_pct = $&step_pct"

@@ -145,7 +145,7 @@ The first divider array wired its bottom plates through 205 Via4 cuts under the 
 
 Unit step of the drawn trim bank
 --------------------------------
-TopMetal1 must be at least 1.64 um wide over a 1.16 um MIM unit, and the unit's Metal5 plate must reach 0.6 um past the MIM. The overlap adds 0.16 to 0.25 fF to every unit, 7.5 to 11.6% of C_u, so the bank's largest step at a binary carry, taken against a C_in of 20 kit units, rose from 0.872% on the schematic to 0.97% on the extracted cell, above the 0.90% of the architecture's budget. Eight layouts were tried, with the worst step at ff_hot for each: the first cut (1.064%), gap wires centred (1.064%), TopMetal1 strips as wide as the plates (1.068%), an empty place at the foot of the mixed column (1.027%), bit 1 leaving on Metal4 (1.047%), the units of one bit on one shared Metal5 plate (0.992%), bits 0 and 1 swapped (1.032%), and 2.61 um between bits (0.986%, kept). The best layout reaches about 0.94%, because the parasitic is a fixed share of every unit. Against the extracted divider's C_in, which is about 5% above its kit value, the step is also about 0.94%. The row stays open; a C_in of 22 units with C_g scaled to keep alpha would bring it under 0.90% at the cost of the bank's reach, which the ring's spread needs.
+TopMetal1 must be at least 1.64 um wide over a 1.16 um MIM unit, and the unit's Metal5 plate must reach 0.6 um past the MIM. The overlap adds 0.16 to 0.25 fF to every unit, 7.5 to 11.6% of C_u, so the bank's largest step at a binary carry, taken against a C_in of 20 kit units, rose from 0.872% on the schematic to 0.97% on the extracted cell, above the 0.90% of the architecture's budget. Eight layouts were tried, with the worst step at ff_hot for each: the first cut (1.064%), gap wires centred (1.064%), TopMetal1 strips as wide as the plates (1.068%), an empty place at the foot of the mixed column (1.027%), bit 1 leaving on Metal4 (1.047%), the units of one bit on one shared Metal5 plate (0.992%), bits 0 and 1 swapped (1.032%), and 2.61 um between bits (0.986%, kept). The best layout reaches about 0.94%, because the parasitic is a fixed share of every unit. Against the extracted divider's C_in, which is about 5% above its kit value, the step is also about 0.94%. C_in now holds 22 units and C_g 52, which keeps alpha at code 24 within 0.7% of the 20 and 48 units before. The divider's array grew from 10 by 7 to 10 by 8 places, and its spare places moved to the middle of the lower half, because an odd place count leaves the centre dummy's top plate without a neighbour of its own kind. Against a C_in of 22 kit units, the extracted bank's largest step at a carry is 0.8825% at tt, 0.8712% at ss_cold and 0.8963% at ff_hot (``signoff run signoff/trim_bank.toml``), and the divider passes its own configuration. The bank's reach, the gain at code 63 over the gain at code 0, falls from about 1.56 to about 1.51.
 
 Open gate of the divider bench
 ------------------------------

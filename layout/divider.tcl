@@ -1,9 +1,9 @@
 source [file join [file dirname [info script]] draw.tcl]
 
-set input_units 20
-set ground_units 48
+set input_units 22
+set ground_units 52
 set columns 10
-set rows 7
+set rows 8
 set unit 2.85
 set pitch 4.65
 
@@ -29,7 +29,7 @@ set places [expr {$columns * $rows}]
 set spares [expr {$places - $input_units - $ground_units}]
 set half [expr {$places / 2}]
 set kind [dict create]
-set spare_row [expr {$rows / 2}]
+set spare_row [expr {($rows - 1) / 2}]
 set k 0
 set used [expr {$half - $spares / 2}]
 for {set n 0} {$n < $half} {incr n} {
