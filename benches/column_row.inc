@@ -4,7 +4,7 @@
 * control file sets the time points, as in the divider and VCO benches
 .option method=trap reltol=1e-3 xtrtol=7
 
-.param swing=0.25 code=25 testmode=0 iref_vco=0.5u iref_col=2u
+.param swing=0.25 code=5 testmode=0 iref_vco=0.5u iref_col=2u
 .param vtest_low=1.0 vtest_high=1.25 vrst=2.0
 .param tclk=20n trow={tclk*15.5} tedge=100p
 .param cpd=10f t_on=190n t_off=290n

@@ -1,6 +1,6 @@
 * divider, trim bank, replica bias, VCO and phase latch, driven as the column drives them
 
-.param code=25 iref=0.5u base=0.95
+.param code=5 iref=0.5u base=0.95
 * every frequency is ten ring cycles inside one dwell, so the ring must run above about 65 MHz;
 * a slower ring fails the measure instead of reading into the next level. The settle time is nine
 * time constants of the V-to-I loop (12 MHz unity gain), for 0.02% of a step

@@ -1,6 +1,6 @@
 * noise: input-referred noise density at the column, pixel to the ring's starving current
 
-.param code=25 iref=0.5u icol=2u vrst=2.0 pdlevel={vrst-0.3}
+.param code=5 iref=0.5u icol=2u vrst=2.0 pdlevel={vrst-0.3}
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
 .param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}

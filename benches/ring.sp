@@ -34,7 +34,7 @@ iprobe 0 vbias dc 0 ac 1
 
 * a copy of the degeneration resistor, for the gain's share of rppd
 vrprobe rtop 0 0.3
-xrprobe rtop 0 0 rppd w=0.5u l=71.4u m=1 b=0
+xrprobe rtop 0 0 rppd w=0.5u l=62u m=1 b=0
 xbias iref_vco vbias vbp vdd 0 vco_bias
 xvco vg vbp en ring0 ring1 ring2 ring3 ring4 ring_clk vdd_vco 0 vco
 xlatch ring0 ring1 ring2 ring3 ring4 strobe ph0 ph1 ph2 ph3 ph4 vdd 0 phase_latch

@@ -20,7 +20,7 @@ xgates vdd load 0 0 sg13_lv_nmos w=6u l=1u ng=1 m=1 as=2.04p ad=2.04p ps=12.68u 
 
 * the same degeneration from the kit alone, for its resistance
 vref ref 0 0.2
-xref ref 0 0 rppd w=0.5u l=74u m=1 b=0
+xref ref 0 0 rppd w=0.5u l=62u m=1 b=0
 
 .control
 save i(viout) i(vref)

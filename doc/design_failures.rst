@@ -280,3 +280,11 @@ The ``trim`` bench at ff_hot (schematic core with the extracted divider and bank
 Gain of a trim made at 27 C
 ---------------------------
 A trim made at tt and 27 C (code 24) gave 1.9705 codes/mV at -20 C, 1.73% below its gain at 27 C, and 0.31% below at 85 C (``make crossings``, bench ``gain``, schematic). The gain peaks near 27 C, and the cold end lies beyond the 1% of ``gain_error``. The parts that move it with temperature (the rppd of the degeneration, the loop gain and the ring's frequency per current) were not separated at these temperatures, and the drift is open in ``signoff/pending``.
+
+Bias chosen on the schematic's wire estimates
+---------------------------------------------
+With the ring nodes' extracted wiring (2.6 to 3.4 fF), ``vbpr`` (9.6 fF) and ``iout`` (53.4 fF) put into the schematic as plain capacitors, the old bias ran the ring below about 67 MHz at the reset level at tt (bench ``ring``, schematic). A bias chosen on that schematic (output mirror 3:1, R_s at 0.5/68 um, replica of 38 units) met the reset-level floor at every corner (121.9, 101.7 and 109.4 MHz) and trimmed every corner inside the bank (codes 8, 62 and 1 at tt, ss_cold and ff_hot, bench ``trim``, schematic VCO). The same bias on the extracted VCO read 2.4921, 1.7066 and 2.6923 codes/mV at code 0 (``signoff sim`` bench ``trim``, divider, bank and VCO extracted, C_in of 22 units), so tt and ff_hot lay 25% and 35% above the target at code 0 and the gain spread between ff_hot and ss_cold, 1.578, exceeded the bank's reach of about 1.5. The tuning-curve INL at tt rose to 11.1 LSB (bench ``tuning``). The extracted ring is much faster than the schematic with the lumped estimates, because much of each node's extracted wiring is coupling to nets that move with the node rather than to ground: with the old bias, the extracted VCO's frequency per current at tt was only 3.5% below the schematic with the 1 fF estimate. A higher reset-level current also moves ss_cold and ff_hot further up their curves, which compress at ss_cold and expand at ff_hot, so the spread grows with the current. That bias was not taken, and the schematic keeps its 1 fF estimates on the ring nodes, which come closer to the extracted ring's behaviour than the lumped extracted values. The stage keeps its 2:1 mirror and 32-unit replica, and the gain comes from R_s alone (note "Degeneration for the trim bank's reach").
+
+Degeneration for the trim bank's reach
+--------------------------------------
+With the VCO extracted, the old bias and C_in at 22 units, ss_cold stayed at code 63 with -12.5% while tt trimmed to code 29 (bench ``trim``). The gain at code 63 at ss_cold was 1.077 times the gain at code 0 at tt, so a common factor of 1.178 to 1.196 on the untrimmed gain puts both ends inside the bank with 3% to spare (document "Untrimmed gain spread"). R_s went from 0.5/74 um to 0.5/62 um, in the stage and in the replica's four resistors, so the reset level still follows the replica and the reset-level current stays where it was. On ``signoff sim`` bench ``trim`` (divider, bank and VCO extracted) the corners chose codes 5, 59 and 15 at tt, ss_cold and ff_hot, with gain errors of +0.23%, +0.45% and +0.25%, coverage of 3.67%, 2.48% and 11.52% and spans of 83.08, 83.69 and 83.26 MHz. The gain at code 0 was 1.9266, 1.3925 and 1.7697 codes/mV. Bench ``ring`` at tt read 86.9 MHz at the reset level, 0.626 MHz/mV and a ring INL of 1.61 LSB, and ``fmax`` at ff_hot 454.3 and 459.0 MHz. The nominal code of the logic, the production trim and the benches moved from 25 to 5, the code that tt chooses. ss_cold keeps less than 3% of coverage, and the reset-level frequency stays below 100 MHz at every corner, because a higher current widens the spread (note "Bias chosen on the schematic's wire estimates").

@@ -6,7 +6,7 @@ set finger [magic::gencell_makecell sg13g2::sg13_lv_pmos w 8 l 1 guard 1 {*}$bar
 set loop_bias [magic::gencell_makecell sg13g2::sg13_lv_pmos w 1 l 8 guard 1 {*}$bare]
 set enable [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.5 l 0.13 guard 1 {*}$bare]
 set input [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 1 guard 1 {*}$bare]
-set degeneration [magic::gencell_makecell sg13g2::rppd w 0.5 l 74 bar 0 guard 1]
+set degeneration [magic::gencell_makecell sg13g2::rppd w 0.5 l 62 bar 0 guard 1]
 set outlines [dict create]
 foreach cell [list $finger $loop_bias $enable $input] {
     dict set outlines $cell [outline $cell]

@@ -38,7 +38,7 @@ def main():
     swing = os.environ.get("SIGNOFF_SWING")
     if swing is None:
         raise MeasurementError("SIGNOFF_SWING is not set: the row gives the pixel swing")
-    code = int(os.environ.get("SIGNOFF_CODE", "25"))
+    code = int(os.environ.get("SIGNOFF_CODE", "5"))
     root = spicerun.ROOT
 
     blocks = spicerun.deck("agreement: divider and VCO", [

@@ -29,7 +29,7 @@ from .measure import MeasurementError, TARGET_CODES_PER_MV
 PEDESTAL = 8
 CODE_MAX = 1023
 TRIM_MAX = 63
-NOMINAL_CODE = 25
+NOMINAL_CODE = 5
 AIM = 1.0015 * TARGET_CODES_PER_MV
 STEPS_V = (0.106, 0.394)
 # the column's reset level at tt (pixel bench, schematic), where a pixel's test row would start from

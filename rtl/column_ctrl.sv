@@ -37,7 +37,7 @@ module column_ctrl (
     localparam logic [7:0] RUN_LEAD     = 8'd4;
     localparam logic [7:0] COUNT_LEAD   = 8'd2;
 
-    localparam logic [5:0]         TRIM_NOMINAL = 6'd25;
+    localparam logic [5:0]         TRIM_NOMINAL = 6'd5;
     localparam logic signed [15:0] TOTAL_MAX    = 16'sd8191;
     localparam logic signed [14:0] PEDESTAL     = 15'sd8;
     localparam logic signed [14:0] CODE_MAX     = 15'sd1023;

@@ -231,15 +231,15 @@ module tb_column_ctrl;
     // trim check
     // The bank's switches take the holding register only at row_start, while
     // drst rises, and a write on that edge waits for the next row.
-    logic [5:0] expected_hold = 6'd25;
-    logic [5:0] expected_trim = 6'd25;
+    logic [5:0] expected_hold = 6'd5;
+    logic [5:0] expected_trim = 6'd5;
 
     always @(posedge clk) begin
         bit starting;
         starting = row_start;
         if (!rst_n) begin
-            expected_hold = 6'd25;
-            expected_trim = 6'd25;
+            expected_hold = 6'd5;
+            expected_trim = 6'd5;
         end else begin
             if (row_start)
                 expected_trim = expected_hold;
@@ -378,14 +378,14 @@ module tb_column_ctrl;
         #1;
         check((^{psel, prst, drst, strobe, vco_en, sink_en, test_en, trim, valid, code, diff}) !== 1'bx,
               "outputs known after reset");
-        check(trim == 6'd25 && code == PEDESTAL && !psel && !vco_en && sink_en && !test_en,
+        check(trim == 6'd5 && code == PEDESTAL && !psel && !vco_en && sink_en && !test_en,
               "values after reset");
 
         // trim register, held until a row starts
         write_trim(6'd42);
         repeat (5) @(posedge clk);
         #1;
-        check(trim == 6'd25, "trim held until the next row");
+        check(trim == 6'd5, "trim held until the next row");
 
         // ten phases, their edges, frequencies and delays up to 0.45 of a ring cycle
         foreach (frequencies[f])

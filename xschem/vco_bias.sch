@@ -49,16 +49,16 @@ C {lab_pin.sym} 580 200 0 0 {name=l31 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 620 230 0 0 {name=l32 sig_type=std_logic lab=source}
 C {lab_pin.sym} 620 200 0 0 {name=l33 sig_type=std_logic lab=vss}
 T {32 input units at the input device's current density} 630 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=Rs1 w=0.5u l=74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 500 0 0 {name=Rs1 w=0.5u l=62u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 470 0 0 {name=l36 sig_type=std_logic lab=source}
 C {lab_pin.sym} 600 530 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {four stage resistors in parallel} 630 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 500 0 0 {name=Rs2 w=0.5u l=74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 500 0 0 {name=Rs2 w=0.5u l=62u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 470 0 0 {name=l40 sig_type=std_logic lab=source}
 C {lab_pin.sym} 900 530 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 500 0 0 {name=Rs3 w=0.5u l=74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 500 0 0 {name=Rs3 w=0.5u l=62u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 470 0 0 {name=l42 sig_type=std_logic lab=source}
 C {lab_pin.sym} 1200 530 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=Rs4 w=0.5u l=74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 500 0 0 {name=Rs4 w=0.5u l=62u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 470 0 0 {name=l44 sig_type=std_logic lab=source}
 C {lab_pin.sym} 1500 530 0 0 {name=l45 sig_type=std_logic lab=vss}

@@ -52,7 +52,7 @@ C {lab_pin.sym} 580 100 0 0 {name=l34 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 620 70 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 100 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {twice the feedback current, for less mirror noise against the signal} 630 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=Rs w=0.5u l=74u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=Rs w=0.5u l=62u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 0 {name=l39 sig_type=std_logic lab=source}
 C {lab_pin.sym} 0 330 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {37 kOhm, sets the gain with the ring's hertz per ampere} 30 240 0 0 0.2 0.2 {}
+T {31 kOhm at tt; with the ring's hertz per ampere it puts tt near code 5, so ss_cold still trims inside the bank} 30 240 0 0 0.2 0.2 {}

@@ -74,9 +74,9 @@ While a pixel is deselected, its follower's source node floats up towards the ph
 
 ## Production trim
 
-`make trim` runs the production trim at typical on the schematic. It drives two test rows through `vtest` at the nominal code 25, with steps of 21% and 79% of the swing (0.106 V and 0.394 V below 1.07 V, lower level first), and takes the gain from their codes. The bank's units are equal, so the gain at any code follows from that one measurement, and the trim takes the code whose gain lies nearest to 1.0015 times the target. It measures the gain again at that code with two more rows and writes `build/trim/trim_record.json`. Every row prints its column step against the `vtest` step and the current that the tester supplies, and a row whose column step differs from the tester's by more than 5% stops the trim. `--rows-per-level N` averages N rows at each level, which a tester needs and a simulation does not. The bench `column_trimmed` runs the same trim on the whole column at every corner and then converts one mid-scale pixel row at the chosen code (row `convert`).
+`make trim` runs the production trim at typical on the schematic. It drives two test rows through `vtest` at the nominal code 5, with steps of 21% and 79% of the swing (0.106 V and 0.394 V below 1.07 V, lower level first), and takes the gain from their codes. The bank's units are equal, so the gain at any code follows from that one measurement, and the trim takes the code whose gain lies nearest to 1.0015 times the target. It measures the gain again at that code with two more rows and writes `build/trim/trim_record.json`. Every row prints its column step against the `vtest` step and the current that the tester supplies, and a row whose column step differs from the tester's by more than 5% stops the trim. `--rows-per-level N` averages N rows at each level, which a tester needs and a simulation does not. The bench `column_trimmed` runs the same trim on the whole column at every corner and then converts one mid-scale pixel row at the chosen code (row `convert`).
 
-`make trim` at tt (schematic, 4 rows, 12.5 minutes on two cores) read codes 221 and 803 at code 25, chose code 24 and measured 2.000 codes/mV there.
+`make trim` at tt (schematic, 4 rows, 12.5 minutes on two cores), with the earlier nominal code 25 and R_s at 0.5/74 um, read codes 221 and 803 at code 25, chose code 24 and measured 2.000 codes/mV there. It was not run again after the change of R_s.
 
 ## Layout
 
