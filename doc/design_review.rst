@@ -115,8 +115,8 @@ The plan of the column was reviewed before any design work by reading the requir
    * - D1
      - A ring that ignores ``vdd`` would put ss_cold at about 0.68 of the typical gain, beyond the bank's reach, because the first ring's edges are switch-limited at ss_cold.
      - high
-     - A current-fed ring was built and compared with the first ring on bench ``ring`` at three corners and both supply ends. It met the supply target and brought ss_cold into reach, but its level shifters stopped ``ring_clk`` with the step of a saturated pixel at 85 C, so the column keeps the first ring.
-     - Bench ``ring``, the document "Untrimmed gain spread" and the design failures of the ring. The ring's supply term, INL and reach stay open in ``signoff/pending``.
+     - A current-fed ring was built and compared with the first ring on bench ``ring`` at three corners and both supply ends. It met the supply target and brought ss_cold into reach, but its level shifters stopped ``ring_clk`` with the step of a saturated pixel at 85 C, so the column keeps the first ring. With the VCO drawn and extracted, R_s at 0.5/62 um and the nominal code at 5, the first ring trims inside the bank at every corner.
+     - Rows ``gain_error``, ``trim_coverage`` and ``vco_span`` (bench ``trim``) at every corner, bench ``ring``, the document "Untrimmed gain spread" and the design failures of the ring. The ring's supply term, its INL and its reset-level frequency stay open in ``signoff/pending``, and ss_cold keeps less than 3% of coverage.
    * - D3
      - The power budget was stale, with the 1:4 replica and the measured pixel supply left out.
      - medium
