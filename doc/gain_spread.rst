@@ -114,4 +114,4 @@ The column keeps the first ring, starved from ``vdd``, because the current-fed r
 
 With the VCO drawn and extracted and C_in at 22 units, bench ``trim`` (``signoff sim`` at tt and ss_cold, divider, bank and VCO extracted) read 1.6240 and 2.4489 codes/mV at codes 0 and 63 at tt, and 1.1838 and 1.7494 codes/mV at ss_cold. The bank now reaches 1.508 at tt and 1.478 at ss_cold. The gain at code 63 at ss_cold is 1.077 times the gain at code 0 at tt, above the 1.03^2 = 1.061 that 3% of coverage at both of these ends needs, so both ends can be met by raising the untrimmed gain by a factor between 1.178 and 1.196, with about 1.5% left for mismatch. ff_hot lies between the two.
 
-R_s at 0.5/62 um in the stage and in the replica raised the untrimmed gain by about 1.19. Bench ``trim`` then read 1.9266, 1.3925 and 1.7697 codes/mV at code 0 at tt, ss_cold and ff_hot, and chose codes 5, 59 and 15 with 3.67%, 2.48% and 11.52% of coverage (``signoff sim`` at each corner, divider, bank and VCO extracted). The nominal code is 5, the code that tt chooses. The gain at code 0 spans a ratio of 1.384 between tt and ss_cold, so ss_cold keeps less than the 3% of coverage, and the 20 mismatch samples at tt leave the code-0 end 3.67% from the target.
+R_s at 0.5/62 um in the stage and in the replica raised the untrimmed gain by about 1.19. Bench ``trim`` then read 1.9266, 1.3925 and 1.7697 codes/mV at code 0 at tt, ss_cold and ff_hot, and chose codes 5, 59 and 15 with 3.67%, 2.48% and 11.52% of coverage (``signoff sim`` at each corner, divider, bank and VCO extracted). The nominal code is 5, the code that tt chooses. The gain at code 0 spans a ratio of 1.384 between tt and ss_cold, so ss_cold keeps less than the 3% of coverage, while at tt the gain at code 0 lies 3.67% below the target, the room that the mismatch samples at tt have.
