@@ -96,7 +96,7 @@ The plan of the column was reviewed before any design work by reading the requir
      - A whole CI run took about 55 minutes before the corners, the production trim and the model were added, and the plan's budget came to about 577 core-minutes.
      - high
      - ``fmax`` on its own bench, ``power_transistor`` from the ``column`` run, benches ordered longest first, two codes and a check in the trim search with the span in the check, the production trim's test rows as parallel processes, the phase latch's input stage alone as the ring's load in the block benches, and the column rows at the blocks' 50 ps step with the logic's output drivers as kit cells.
-     - The README's table of run times from a whole run. The whole ``.ci/run`` took 74.5 minutes on 8 cores, above the aim of 45: the block benches fell from 356 to 238 core-minutes, and the column rows rose from 212 to 335 at the 50 ps step, since a row's time is the PSP evaluation of its transistors at every time point; listed in ``signoff/pending``.
+     - The README's table of run times from a whole run. The whole ``.ci/run`` took 77.3 minutes on 8 cores (606 core-minutes), above the aim of 45: the block benches take about 240 core-minutes, and the column rows 365 at the 50 ps step with the logic's drivers as kit cells, since a row's time is the PSP evaluation of its transistors at every time point; listed in ``signoff/pending``.
    * - C6
      - ``vco_fmax`` covered only the top of the 0.5 V swing, while a saturated pixel moves the column by up to three times that.
      - medium

@@ -80,7 +80,7 @@ While a pixel is deselected, its follower's source node floats up towards the ph
 
 ## Layout
 
-The divider, the trim bank, the V-to-I stage and the VCO are drawn by short Magic Tcl scripts under `layout/`, and each has a configuration of kind analog in `signoff/` with one row on that cell alone. The column's benches run the divider, the trim bank and the VCO extracted (capacitance only). The packed ring's nodes carry 2.6 to 3.4 fF of wiring each, against the schematic's estimate of 1 fF. `make pictures` writes the PNGs in `doc/`.
+The divider, the trim bank, the V-to-I stage and the VCO are drawn by short Magic Tcl scripts under `layout/`, and each has a configuration of kind analog in `signoff/` with one row on that cell alone. The column's benches run the divider, the trim bank and the VCO extracted (capacitance only). `make pictures` writes the PNGs in `doc/`.
 
 | Cell | Picture |
 |---|---|
@@ -91,24 +91,24 @@ The divider, the trim bank, the V-to-I stage and the VCO are drawn by short Magi
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone (8 cores, 22 December 2026), from the `signoff run` of `signoff/pamvcocolumn.toml`, unless its row names another run. The divider and the trim bank are extracted from their layouts (capacitance only), and every other cell is its schematic (xschem netlists with junction areas and estimated wire loads). The corners are tt (1.2 V, 3.3 V pixel supply, 27 C), ss_cold (1.08 V, 3.15 V, -20 C, resistors and capacitors at wcs) and ff_hot (1.32 V, 3.45 V, 85 C, bcs). Nothing here comes from the Python model, which is not built yet. Every miss is listed in `signoff/pending`.
+Every figure below comes from one whole `.ci/run` on a clean clone (8 cores, 23 December 2026, commit 3296fd2), from the `signoff run` of `signoff/pamvcocolumn.toml`, unless its row names another run. The divider, the trim bank and the VCO are extracted from their layouts (capacitance only), and every other cell is its schematic (xschem netlists with junction areas). The corners are tt (1.2 V, 3.3 V pixel supply, 27 C), ss_cold (1.08 V, 3.15 V, -20 C, resistors and capacitors at wcs) and ff_hot (1.32 V, 3.45 V, 85 C, bcs). Nothing here comes from the Python model, which is not built yet. Every miss is listed in `signoff/pending`.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| gain_error, after the trim search | +-1% | +0.26% (code 24) | -5.88% (code 63, beyond the bank) | -0.49% (code 42) | `trim` |
-| gain_mismatch, 20 fixed-seed samples | +-1% | -0.10% to +0.65% | | | `trim` |
-| trim_step | <= 1% | 0.92% | 1.11% | 0.99% | `trim_step` |
-| trim_coverage | >= 0% | 17.45% | -5.88% | 14.48% | `trim` |
-| vco_span at the trimmed code | >= 83 MHz | 83.10 MHz | 78.36 MHz | 82.70 MHz | `trim` |
-| inl at the corner's own trim code | <= 5 LSB (stretch 2) | 0.67 LSB | 10.14 LSB | 12.01 LSB | `tuning` |
-| vco_fmax at -20 C and 85 C | <= 500 MHz | 365.6 to 384.3 MHz | 241.1 to 273.5 MHz | 394.2 to 404.3 MHz | `fmax` |
-| vi_stability, reset level and top of the swing | >= 60 deg | 83.7 deg | 82.1 deg | 85.1 deg | `vi_loop` |
-| vco_startup | <= 200 ns | 80.1 ns | 76.8 ns | 75.9 ns | `vco_start` |
-| read_noise, estimate from .noise without the ring's jitter, all at 85 C | <= 500 uV (stretch 350) | 368.8 uV at 85 C | 390.9 uV at 85 C | 346.5 uV at 85 C | `noise` |
-| power_transistor, both supplies over one row at swing 0.25 | <= 160 uW | 103.7 uW (core 70.4, pixel supplies 33.2) | | | `column` |
-| convert_typical, mid-scale row at code 25 | +-25 LSB | +3.25 LSB (code 513 for 250.9 mV) | | | `column` |
-| convert, mid-scale row after the production trim | +-8 LSB | +0.26 LSB (code 25) | -16.1 LSB (code 63) | -14.4 LSB (code 46) | `column_trimmed` |
-| model_agreement, straight-line stand-in for the model | +-4 LSB | -2.5 to +2.1 LSB | +2.1 to +10.0 LSB | -16.5 to +2.0 LSB | `agreement` |
+| gain_error, after the trim search | +-1% | +0.23% (code 5) | +0.45% (code 59) | +0.25% (code 15) | `trim` |
+| gain_mismatch, 20 fixed-seed samples | +-1% | -0.06% to +0.60% | | | `trim` |
+| trim_step | <= 1% | 0.97% | 0.79% | 0.90% | `trim_step` |
+| trim_coverage | >= 0% | 3.67% | 2.48% | 11.52% | `trim` |
+| vco_span at the trimmed code | >= 83 MHz | 83.08 MHz | 83.69 MHz | 83.26 MHz | `trim` |
+| inl at the corner's own trim code | <= 5 LSB (stretch 2) | 2.07 LSB | 12.24 LSB | 10.65 LSB | `tuning` |
+| vco_fmax at -20 C and 85 C | <= 500 MHz | 395.0 to 412.4 MHz | 257.1 to 285.4 MHz | 454.3 to 459.0 MHz | `fmax` |
+| vi_stability, reset level and top of the swing | >= 60 deg | 84.8 to 86.7 deg | 83.4 to 85.8 deg | 86.1 to 87.9 deg | `vi_loop` |
+| vco_startup | <= 200 ns | 90.9 ns | 90.6 ns | 96.8 ns | `vco_start` |
+| read_noise, estimate from .noise without the ring's jitter, all at 85 C | <= 500 uV (stretch 350) | 384.2 uV at 85 C | 404.8 uV at 85 C | 363.3 uV at 85 C | `noise` |
+| power_transistor, both supplies over one row at swing 0.25 | <= 160 uW | 104.4 uW | | | `column` |
+| convert_typical, mid-scale row at the nominal code 5 | +-25 LSB | +1.32 LSB | | | `column` |
+| convert, mid-scale row after the production trim | +-8 LSB | +1.32 LSB (code 5, read 511) | +12.93 LSB (code 56, read 522) | -11.35 LSB (code 17, read 498) | `column_trimmed` |
+| model_agreement, straight-line stand-in for the model | +-4 LSB | -3.96 to +2.10 LSB | +2.07 to +10.78 LSB | -16.12 to +3.05 LSB | `agreement` |
 
 The project's own rows, from the same run:
 
@@ -117,36 +117,36 @@ The project's own rows, from the same run:
 | pixel_lag, reset level after a full-scale frame against a dark one | +-0.5 mV | 0 mV | 0 mV | 0 mV | `pixel` |
 | pixel_dark, column swing of a dark pixel | +-2 mV | 0.01 mV | 0.004 mV | 0.01 mV | `pixel` |
 | sink_headroom, full-scale column above 0.45 V | >= 0 | 108.6 mV | 41.0 mV | 182.3 mV | `pixel` |
-| follower_gain | >= 0.8 | 0.837 | 0.834 | 0.838 | `pixel` |
-| replica_impedance at 100 kHz | <= 20 kOhm | 12.9 kOhm | 13.5 kOhm | 12.4 kOhm | `ring` |
-| ring_supply, code moved per mV of `vdd` | +-0.2 LSB/mV | -1.00 | +0.37 | -0.68 | `ring` |
-| ring_inl, frequency against stage current | <= 1.5 LSB | 1.23 LSB | 7.12 LSB | 13.09 LSB | `ring` |
-| ring_reset_frequency | 100 to 160 MHz | 85.7 MHz | 79.2 MHz | 73.3 MHz | `ring` |
+| follower_gain | >= 0.8 | 0.837 | 0.835 | 0.838 | `pixel` |
+| replica_impedance at 100 kHz | <= 20 kOhm | 11.2 kOhm | 11.7 kOhm | 10.8 kOhm | `ring` |
+| ring_supply, code moved per mV of `vdd` | +-0.2 LSB/mV | -0.86 | +0.45 | -0.67 | `ring` |
+| ring_inl, frequency against stage current | <= 1.5 LSB | 1.61 LSB | 9.52 LSB | 8.65 LSB | `ring` |
+| ring_reset_frequency | 100 to 160 MHz | 86.9 MHz | 76.1 MHz | 77.8 MHz | `ring` |
 
-The drawn cells, each in its own configuration: the divider passes (ratio within 1% of the schematic's, DRC and LVS clean, and the planted fault `layout_divider_swap` caught by LVS and by the ratio row), the V-to-I stage passes, the trim bank's unit step reaches 0.986% against 0.90% at ff_hot, and the drawn VCO's ring spans 74.9 to 104.2 MHz, short of 83 MHz at ss_cold. Its ring nodes carry 2.6 to 3.4 fF of wiring against the 1 fF estimate in the schematic, so every schematic figure of the ring above is optimistic until the estimate is raised to what the layout gives. The planted fault `pixel_soft_reset` fails `pixel_lag`, as it must.
+The drawn cells pass their own configurations in the same run: the divider (ratio within 1% of the schematic's, DRC and LVS clean, and the planted fault `layout_divider_swap` caught by LVS and by the ratio row), the trim bank (largest step at a carry at most 0.90% of a C_in of 22 kit units), the V-to-I stage, and the VCO (ring span for a 0.19 V step at least 83 MHz). The planted fault `pixel_soft_reset` fails `pixel_lag`, as it must.
 
-The untrimmed gain at the nominal code 25 lies 1.0% above target at tt, 25.4% below at ss_cold and 12.0% below at ff_hot (gains at codes 0 and 63 of bench `trim`: 1.651 and 2.579 codes/mV at tt, 1.235 and 1.882 at ss_cold, 1.410 and 2.290 at ff_hot). `make crossings` adds six crossings of the ranges and the drift of a trim made at 27 C, in `doc/crossings.rst`. The spread by its parts is in `doc/gain_spread.rst`.
+The divider's C_in holds 22 units and C_g 52, and R_s is 0.5/62 um in the stage and in the replica, so every corner trims inside the bank: the untrimmed gain at code 0 was 1.927, 1.393 and 1.770 codes/mV at tt, ss_cold and ff_hot (`signoff sim` bench `trim` before the run, same netlists). The nominal code is 5, the code that tt chooses. `make crossings` adds six crossings of the ranges and the drift of a trim made at 27 C, in `doc/crossings.rst`, recorded before the VCO was extracted and R_s changed. The spread by its parts is in `doc/gain_spread.rst`.
 
-Rows of the whole column outside CI, at the earlier 100 ps step limit (schematic core with the extracted divider and bank): `make column` at tt on the clean clone of the run before read a dark row as 10 against the pedestal of 8 (column swing -0.06 mV), a row at swing 0.25 as 512 and a row at 0.475 as 960 (473.9 mV, no clipping), in 8.3 minutes of wall time. A bright row at ss_cold (swing 0.475, `signoff sim ... column --corner ss_cold`) left 0.71 mV between `vg` and `vbias` when `drst` fell and read 717 at the nominal code 25, untrimmed, without clipping. With the replica at 1:4, dark rows read 10 at ss_cold and ff_hot (column swing -0.05 and +0.08 mV), and rows at 0.475 read 717 and 833 at the nominal code, untrimmed, with 0.71 and 1.09 mV between `vg` and `vbias` when `drst` fell (`signoff sim ... column --at swing=0,0.475`, schematic core with the extracted divider and bank, run between the two CI runs).
+Rows of the whole column outside CI, from earlier designs (schematic VCO, R_s at 0.5/74 um, nominal code 25, extracted divider of 20 and 48 units and extracted bank), not run again: `make column` at tt at the 100 ps step read a dark row as 10 against the pedestal of 8 (column swing -0.06 mV), a row at swing 0.25 as 512 and a row at 0.475 as 960 (473.9 mV, no clipping). With the replica at 1:4, dark rows read 10 at ss_cold and ff_hot (column swing -0.05 and +0.08 mV), and rows at 0.475 read 717 and 833 at the nominal code, untrimmed, with 0.71 and 1.09 mV between `vg` and `vbias` when `drst` fell (`signoff sim ... column --at swing=0,0.475`).
 
 ### Run time
 
-The whole `.ci/run` took 74.5 minutes of wall time on a clean clone with 8 cores, against the aim of 45 minutes. Each bench's core-minutes below add up the run time of every ngspice process of the bench in that run, on a machine with every core busy (591 core-minutes in all). `signoff` starts runs in the order of the locked rows, so the longest benches (`column_trimmed`, `agreement`) started last.
+The whole `.ci/run` took 77.3 minutes of wall time on a clean clone with 8 cores, against the aim of 45 minutes. Each bench's core-minutes below add up the run time of every ngspice process of the bench in that run, on a machine with every core busy (606 core-minutes in all).
 
 | Bench | Runs | Minutes per run | Core-minutes |
 |---|---|---|---|
-| `column_trimmed` (two test rows in parallel, then one pixel row) | 3 | 53.2 to 55.4 | 162 |
-| `agreement` (block run and one row) | 9 | 14.1 to 21.2 | 155 |
-| `trim` (two codes, then a check that also takes the span) | 23 | 5.3 to 6.5 | 134 |
-| `trim_step` (eleven codes) | 3 | 17.4 to 21.4 | 60 |
-| `tuning` | 3 | 10.0 to 11.8 | 33 |
-| `column` (one row) | 1 | 18.0 | 18 |
-| `fmax` | 6 | 1.5 to 2.0 | 11 |
-| `ring` | 3 | 3.5 to 4.1 | 11 |
-| `vco_start` | 3 | 1.7 to 2.1 | 6 |
+| `column_trimmed` (two test rows in parallel, then one pixel row) | 3 | 57.1 to 59.8 | 176 |
+| `agreement` (block run and one row) | 9 | 14.3 to 23.6 | 168 |
+| `trim` (two codes, then a check that also takes the span) | 23 | 4.6 to 6.0 | 121 |
+| `trim_step` (eleven codes) | 3 | 18.5 to 21.6 | 61 |
+| `tuning` | 3 | 10.5 to 10.7 | 32 |
+| `column` (one row) | 1 | 21.2 | 21 |
+| `fmax` | 6 | 1.5 to 2.0 | 10 |
+| `ring` | 3 | 3.2 to 3.3 | 10 |
+| `vco_start` | 3 | 2.0 to 2.1 | 6 |
 | `pixel`, `noise`, `vi_loop` | 9 | under 0.3 | 1 |
 
-Against the run before (75.8 minutes, 554 core-minutes), the block benches fell from 356 to 238 core-minutes, because they load the ring with the phase latch's input stage alone and take the span in the trim's check (design failure "Run time of the trim bench"). The column rows rose from 212 to 335 core-minutes, because they now run at the blocks' 50 ps step limit instead of 100 ps, which had set the code 1.26 codes low against a 25 ps row (design failure "Run time of a row at 50 ps"). A row's time goes into the PSP models of its 306 transistors at every time point, so a one-row transient takes about 10 minutes on a lightly loaded core against the 4 minutes that the CPU budget assumes.
+Against the run before (74.5 minutes, 591 core-minutes), the column rows rose from 335 to 365 core-minutes. The logic's output drivers and the shutter's OR gates are kit cells again, so the blocks see a real driver's impedance, and the VCO is extracted; the two changes were not timed apart. A row's time goes into the PSP models of its transistors at every time point, so a one-row transient takes about 10 minutes on a lightly loaded core against the 4 minutes that the CPU budget assumes (design failure "Run time of a row at 50 ps").
 
 ## Fresh machine
 
