@@ -99,9 +99,12 @@ deps:
 column: netlist rtl layout
 	signoff sim $(SIGNOFF) column --corner tt --at swing=0,0.25,0.475 --out build/column | grep -E 'swing|code|not a sign-off'
 
-# production trim of the column at typical through its test input, with its record
+# production trim of the column through its test input at the locked corners, into doc/production_trim.rst;
+# a corner that fails is recorded as failed
 trim: netlist rtl layout
-	$(PYTHON) -m pamvcocolumn.trim --folder build/trim
+	-signoff sim benches/production_trim.toml production_trim --corner tt,ss_cold,ff_hot --samples 0 --out build/trim >build/trim.log 2>&1
+	$(PYTHON) -m pamvcocolumn.trim --collect build/trim/spec/production_trim doc/production_trim.rst
+	@cat doc/production_trim.rst
 
 # each block's shortest bench at the crossings of the ranges, outside CI, into doc/crossings.rst
 crossings: netlist rtl

@@ -1,10 +1,10 @@
 * divider, trim bank, replica bias, VCO and phase latch, driven as the column drives them
 
 .param code=5 iref=0.5u base=0.95
-* every frequency is ten ring cycles inside one dwell, so the ring must run above about 65 MHz;
-* a slower ring fails the measure instead of reading into the next level. The settle time is nine
-* time constants of the V-to-I loop (12 MHz unity gain), for 0.02% of a step
-.param treset=150n settle=100n dwell=170n
+* every frequency is eight ring cycles inside one dwell, so the ring must run above about 67 MHz;
+* a slower ring fails the measure instead of reading into the next level. The settle time is set by
+* a fall to the reset level, the slowest step of the V-to-I loop
+.param treset=150n settle=120n dwell=150n cycles=8
 .param step={settle+dwell}
 .param lv0=0 lv1=0.106 lv2=0.394 lv3=0.5 lv4=0.5 lv5=0.5 lv6=0.5 lv7=0.5 lv8=0.5 lv9=0.5 lv10=0.5
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}

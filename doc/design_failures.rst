@@ -121,7 +121,7 @@ With the 50 ps step and the behavioural sources, ``signoff sim`` bench ``column`
 
 Run time of the trim bench
 --------------------------
-In the whole CI run the ``trim`` bench took 219 core-minutes, 23 runs of 6.9 to 10.4 minutes, against about 3 minutes a run in the architecture's CPU table. A hand run of one of its transients at tt (0.69 us, 50 ps, idle machine) took 96 s: 13,832 time points, every one set by the step limit, 3.4 iterations a point, and 85 of the 94 s of analysis in matrix load, so the time is set by the number of transistors. The phase latch held 105 of the bench's 290 MOS devices. While ``strobe`` is low only its input stage (the input inverter, the input pair, the tail and the two precharge devices of each phase) reaches the ring, because the precharge holds the input pair's drains at ``vdd``. The block benches now load the ring with that stage alone, cut from the latch's netlist at build time, and drop the buffers on the latch's outputs. Both frequencies of the transient stayed within 1e-6 of the whole latch's, and the transient took 71 s. Without any latch load it took 57 s, but the gain moved by 0.11%. Saving only the measured nodes removed another 9%. The span is now taken in the trim's check transient after the gain's two levels, instead of in a fourth transient. A whole trim run at tt took 290 s against 412 s (``signoff sim`` bench ``trim``, schematic core with extracted divider and bank), with the same code and gain and a span of 83.10 MHz against 83.18 MHz. Ten cycles remain in every frequency, because the ring's frequency still rises by about 0.05% over 50 ns of dwell and a shorter count would read that drift as scatter.
+In the whole CI run the ``trim`` bench took 219 core-minutes, 23 runs of 6.9 to 10.4 minutes, against about 3 minutes a run in the architecture's CPU table. A hand run of one of its transients at tt (0.69 us, 50 ps, idle machine) took 96 s: 13,832 time points, every one set by the step limit, 3.4 iterations a point, and 85 of the 94 s of analysis in matrix load, so the time is set by the number of transistors. The phase latch held 105 of the bench's 290 MOS devices. While ``strobe`` is low only its input stage (the input inverter, the input pair, the tail and the two precharge devices of each phase) reaches the ring, because the precharge holds the input pair's drains at ``vdd``. The block benches now load the ring with that stage alone, cut from the latch's netlist at build time, and drop the buffers on the latch's outputs. Both frequencies of the transient stayed within 1e-6 of the whole latch's, and the transient took 71 s. Without any latch load it took 57 s, but the gain moved by 0.11%. Saving only the measured nodes removed another 9%. The span is now taken in the trim's check transient after the gain's two levels, instead of in a fourth transient. A whole trim run at tt took 290 s against 412 s (``signoff sim`` bench ``trim``, schematic core with extracted divider and bank), with the same code and gain and a span of 83.10 MHz against 83.18 MHz. The ring's frequency still rises by about 0.05% over 50 ns of dwell, which is the recovery of the loop bias after the ring's enable (see "Loop bias after the ring's enable"), so the dwell was not shortened.
 
 Column bench over its run-time limit
 ------------------------------------
@@ -129,7 +129,7 @@ In the first whole sign-off run, with every core busy, the column bench's two ro
 
 Co-simulation after an ngspice reset
 ------------------------------------
-The column deck ran its test-mode row after ``alterparam`` and ``reset`` in the same ngspice process. The Icarus co-simulation does not start again after a reset (d_cosim reports 17/0 inputs and 24/0 outputs), so every logic output stayed low and the row never began. Each column deck now runs one transient. The test-mode row is to follow the pixel row in the same transient, and is listed as not built.
+The column deck ran its test-mode row after ``alterparam`` and ``reset`` in the same ngspice process. The Icarus co-simulation does not start again after a reset (d_cosim reports 17/0 inputs and 24/0 outputs), so every logic output stayed low and the row never began. Each column deck now runs one transient, and bench ``column`` converts its test-mode row after the pixel row in the same transient, with a second ``row_start`` 150 cycles after the first and ``test_mode`` raised 100 ns before it.
 
 Trim search past the last code
 ------------------------------
@@ -288,3 +288,64 @@ With the ring nodes' extracted wiring (2.6 to 3.4 fF), ``vbpr`` (9.6 fF) and ``i
 Degeneration for the trim bank's reach
 --------------------------------------
 With the VCO extracted, the old bias and C_in at 22 units, ss_cold stayed at code 63 with -12.5% while tt trimmed to code 29 (bench ``trim``). The gain at code 63 at ss_cold was 1.077 times the gain at code 0 at tt, so a common factor of 1.178 to 1.196 on the untrimmed gain puts both ends inside the bank with 3% to spare (document "Untrimmed gain spread"). R_s went from 0.5/74 um to 0.5/62 um, in the stage and in the replica's four resistors, so the reset level still follows the replica and the reset-level current stays where it was. On ``signoff sim`` bench ``trim`` (divider, bank and VCO extracted) the corners chose codes 5, 59 and 15 at tt, ss_cold and ff_hot, with gain errors of +0.23%, +0.45% and +0.25%, coverage of 3.67%, 2.48% and 11.52% and spans of 83.08, 83.69 and 83.26 MHz. The gain at code 0 was 1.9266, 1.3925 and 1.7697 codes/mV. Bench ``ring`` at tt read 86.9 MHz at the reset level, 0.626 MHz/mV and a ring INL of 1.61 LSB, and ``fmax`` at ff_hot 454.3 and 459.0 MHz. The nominal code of the logic, the production trim and the benches moved from 25 to 5, the code that tt chooses. ss_cold keeps less than 3% of coverage, and the reset-level frequency stays below 100 MHz at every corner, because a higher current widens the spread (note "Bias chosen on the schematic's wire estimates").
+
+Production trim from the drawn unit ratio
+-----------------------------------------
+The production trim measured the gain at one code and predicted every other code as proportional to C_in/C_u + k, with the ratio read from the drawn sizes (126.2). Extraction adds 12.7 fF between ``col`` and ``vg`` and 7 to 10% to every bank plate, and the slope between 21% and 79% grows with the gate swing on a bent curve, so the ratio that the measured gains follow is 123 at tt, 133 at ss_cold and 111 to 113 at ff_hot. The trim then picked code 56 at ss_cold and 17 at ff_hot, about -1.1% and +1.2 to +1.8%, and never measured the code that it picked. Every trim now measures the gain at two codes, interpolates between the measured gains, measures the chosen code again and steps one code when that check misses. The unit ratio is no longer read from the netlist.
+
+Span short of 83 MHz at a trimmed gain
+--------------------------------------
+The trim aimed at 1.0015 times the target gain, so half of the mismatch samples landed between -0.06% and +0.14% and spanned 82.83 to 82.99 MHz, because the span over the whole swing lies 0.54% below the 21%/79% chord at tt (0.07% at ss_cold, 0.35% at ff_hot). The trim now takes the span's end deficit d from its first code and aims at d - 0.4% + s/2, the middle of the codes whose span reaches 83 MHz and whose gain stays within 1%. On bench ``trim`` at tt (``signoff sim``, divider, bank and VCO extracted) the 20 samples trim to +0.18 to +0.94% and span 83.04 to 83.62 MHz, and the nominal part to +0.23% and 83.08 MHz.
+
+Test rows at the top of the bank
+--------------------------------
+With the production trim measuring codes 0 and 63, the 79% test row at code 63 read 1023 at tt, because the gain there (2.89 codes/mV) takes 0.394 V to 1147 codes. The production trim's second code is 31, which stays below 2.5 codes/mV for any part whose code 0 lies below the target, and the search interpolates between codes 0 and 31 and checks the code that it chooses, up to 63.
+
+Bench drivers as stand-ins
+--------------------------
+The row drivers, shutter gates and the logic's output and input buffers were 94 of the 349 MOS devices of a column row. They are now bridges with the kit cells' output resistance in both states, their own output capacitance, and edges and delays matched into each block, and the input buffers are a 3.75 fF load with 43 ps more delay in the logic's input bridge (``benches/drivers.sp`` measures the kit cells). At tt the pixel row still reads 511, ``convert_typical`` moved from +1.32 to +1.25 LSB and ``power_transistor`` from 104.43 to 104.42 uW, and a row took 286 s against 394 s with both runs side by side (``signoff sim`` bench ``column``, divider, bank and VCO extracted). The stand-ins are measured at tt only.
+
+Stand-in edges from a linear ramp
+---------------------------------
+The first ramps of the stand-ins' bridges assumed a 10-90% time of 0.8 of the ramp, added in quadrature to the RC of the series resistance, and the falling edges came out faster than the kit cells' (198.7 against 207.2 ps on ``sel``). Each ramp is now scaled by the measured ratio until it matches, and every edge lies within 0.4 ps and every delay within 2.0 ps of the kit cell into the same block (drivers bench, tt).
+
+Operating point of the drivers bench
+------------------------------------
+The drivers bench holds two copies of the column, one behind the kit cells and one behind their stand-ins. Its operating point failed in gmin and source stepping, and ngspice's transient fallback converged in some runs and stopped with "timestep too small" in others, so the small-signal figures came out as nan. The nodes that only capacitors and off switches hold (``vg``, ``pd``, the column) leave the matrix singular. The bench runs with ``rshunt=1e12``, which leaks 1 pA at 1 V.
+
+Printed figures cut in a hand run
+---------------------------------
+A hand run of ngspice with stdout and stderr in one file printed a figure followed by a note on the same line, because the notes go out unbuffered and the figures in blocks. Hand runs go through ``stdbuf -oL``, as the sign-off's runs do.
+
+Logic power over its allowance
+------------------------------
+The 26 control flip-flops took every edge on which any of them changed, the 46 result flip-flops every strobe cycle, and the row counter every cycle, which came to 60.3 uW of clock energy against the logic's 45 uW (typical Liberty). Every register group now sits behind its own clock gate under a clock that runs only at the edges where some register changes, and only the row counter's three low bits take every row clock, which brings the clock energy to 44.5 uW with ``ring_clk`` at 150 MHz.
+
+Gated clock missing from the count
+----------------------------------
+``make stat`` printed no gate on ``event_clock``, because Yosys kept the alias ``control_gate.clock`` for that net. The script selects clocks by net, with ``%a``.
+
+Testbench hooks against back-to-back rows
+-----------------------------------------
+The testbench's single-slot hooks for a trim write and a test-mode change were cleared by the previous hook's cleanup before the next row began. They are now queues of row and cycle.
+
+Loop bias after the ring's enable
+---------------------------------
+On the divider-and-VCO bench the first levels read slow: 0.41% at 0.106 V and 0.19% at 0.394 V at tt against the same levels late in a 5 us transient. ``vbp`` falls by 2.3 to 2.7 mV when the ring is enabled and recovers with a time constant of about 0.6 us at every corner, while ``vg`` stays within 0.01 mV. The ring carries the tail as an offset common to every level, about -0.7 MHz at the enable at tt, so a gain taken from two levels 270 ns apart reads 0.30%, 0.23% and 0.17% above the settled curve at tt, ss_cold and ff_hot. A hold of 2.25 us at the reset level after the enable, with ``drst`` released at 100 ns, brought gain and span within 0.025% of the settled curve at tt and ss_cold, but it triples every transient. Releasing ``drst`` at the end of such a hold moved the gain by a further 0.22% at ss_cold, because ``vg`` then freezes at the settled ``vbias`` instead of the kicked one. In the column the same tail falls on the signal window more than on the reset window. The fix belongs in the bias (a stiffer or buffered ``vbp``) and is open.
+
+Crossing misplaced by meas
+--------------------------
+In bench ``trim_step`` at tt and code 15, ``meas ... when v(ring_clk)=v(half) rise=1 td=520n`` returned 519.964 ns for an edge that crosses vdd/2 at 520.027 ns in the same waveform. The gain at code 15 read 0.29% low, and the step from 15 to 16 read 0.966%, the figure of ``trim_step`` at tt in the last whole run. From the waveform that step is 0.66%. A window whose first edge falls within a time step of its opening can be hit, roughly one window in 150 to 250 at these frequencies. ``trim_step``, ``fmax`` and the trim's session count from the second rising edge after the window opens. Bench ``ring`` still counts from the first.
+
+Settling after a fall to the reset level
+----------------------------------------
+The span's level at 0 follows a fall of 0.394 V. With ``vbp`` settled, the ring read 33e-4 high 100 ns after that fall at tt and 122e-4 at ff_hot, against under 2e-4 after a rise at tt and ss_cold. A settle of 100 ns left the span 0.021% low at tt and 0.12% low at ff_hot. The fixture now settles for 120 ns and counts eight cycles in 150 ns, the same slot of 270 ns, which leaves 0.03% at ff_hot. With eight cycles and a 100 ns settle a rising level is within 0.015% at every corner, six cycles scatter by up to 0.02%, and no shorter slot holds 0.02% while the loop bias still recovers.
+
+End deficit of the span
+-----------------------
+With ``vbp`` settled, a staircase of 21 levels gives an end deficit against the 21%/79% chord of 0.29% at tt, -0.16% at ss_cold and +0.11% at ff_hot, carried by the tuning curve's cubic term (0.28, -0.13 and 0.12 points), and a cubic fit leaves at most 0.07 LSB. The bench's 0.53% at tt adds 0.21 points from ``vbp`` and 0.03 from the fall to the reset level. A 25 ps step changed it by -0.003 points. The trim therefore takes d as the bench measures it, and a d near zero at every corner needs a straighter curve at its ends and a settled bias.
+
+Run time of trim_step
+---------------------
+Bench ``trim_step`` measured eleven codes, 451 s at tt. Apart from the misplaced crossing, the largest step lay at the first carry or at code 0 at every corner, as on the extracted bank, and every later carry was at least 0.07 points lower. The bench now measures codes 0, 1 and 2 and read 0.831% at tt in 118 s.
+

@@ -132,3 +132,58 @@ The plan of the column was reviewed before any design work by reading the requir
      - medium
      - Every added loop gets a phase-margin row and every added reference a start-up row. The column keeps the first ring and the unbuffered 1:4 replica, which add neither.
      - Rows ``vi_stability`` and ``vco_startup``.
+   * - E1
+     - The production trim predicted every code's gain from one measured code and the drawn unit ratio (126.2), while extraction and the curve's bend put the effective ratio at 111 to 133, so it picked code 56 at ss_cold (about -1.1%) and code 17 at ff_hot (about +1.2 to +1.8%) and never measured the gain at the code that it chose.
+     - high
+     - One method in ``pamvcocolumn/trim.py`` serves ``make trim``, bench ``trim`` and the agreement run: the gain at two codes, interpolated between the measured gains, measured again at the chosen code, one code's step when that check misses, and the measured gain and span reported.
+     - Rows ``gain_error``, ``gain_mismatch`` and ``convert``; the tests of ``make trim`` with a fixed capacitance on ``vg``, a bent gain over the codes and levels in either order; the record of ``make trim`` at three corners (``doc/production_trim.rst``).
+   * - E2
+     - Half of the 20 mismatch samples trimmed to a gain error of -0.06 to +0.14% and spanned 82.83 to 82.99 MHz, because the full-swing span lies about 0.5% below the 21%/79% chord.
+     - high
+     - The trim measures the span's end deficit d at its first code and aims at d - 0.4% + s/2, the middle of the codes that meet the gain and the span together, and its check steps up one code when the span misses.
+     - Rows ``vco_span`` and ``vco_span_mismatch`` (bench ``trim``, 20 samples at tt), ``gain_mismatch`` and ``trim_step``.
+   * - E3
+     - The agreement rows ran at the nominal code at every corner, so ss_cold converted at about 1.44 codes/mV and the top 30% of the codes went untested.
+     - medium
+     - One agreement run a corner trims first and converts at its own trimmed code.
+     - Rows ``model_agreement``, ``convert`` and ``inl`` (bench ``agreement``) at every corner.
+   * - E4
+     - A whole run took 77 minutes and 606 core-minutes, and the two longest benches, ``column_trimmed`` and ``agreement``, started last.
+     - high
+     - One agreement run a corner replaces ``column_trimmed``, ``tuning`` and the agreement's own block run; the lock lists its rows first; ``make trim`` keeps the production trim on the whole column outside CI.
+     - The README's table of core-minutes by bench from a whole run.
+   * - E5
+     - 113 flip-flops of the conversion control on ungated clocks took about 60 uW of clock energy (typical Liberty), against the logic's 45 uW.
+     - medium
+     - Every register group sits behind a clock gate that opens only at the edges where the group changes, and the row counter's upper bits take the row clock only when they change.
+     - The estimate from the kit's Liberty in the README; row ``logic_power`` and the goal ``column_power_uw`` wait for the flow.
+   * - E6
+     - The layout fault's first line described a divider of 20 and 48 units.
+     - low
+     - The line describes the present divider (22 and 52 units).
+     - The fault ``layout_divider_swap`` in ``signoff/divider.toml``.
+   * - F1
+     - A trim step of 0.75% would leave the bank a reach of 1.47, less than the measured spread with 3% at both ends needs.
+     - high
+     - The step stays. The window is opened by the end deficit, and the trim uses the step at the code in use.
+     - Rows ``trim_step``, ``trim_coverage`` and ``vco_span_mismatch``.
+   * - F2
+     - Aiming at the middle of d - 0.4% to +1% lands up to +0.93%, which breaks the mid-scale budget of row ``convert``.
+     - high
+     - The trim aims at d - 0.4% + s/2, the low end of the window, and steps down only past +1%.
+     - Rows ``convert`` and ``vco_span_mismatch``.
+   * - F3
+     - The CPU table assumed run times that the measured runs did not have, so the plan came to 350 to 470 core-minutes.
+     - high
+     - The budget is counted in rows of the same run. The bench's own drivers became sources with the measured impedance of the kit cells, ``trim_step`` runs only the codes where a step can be largest, and the block benches' levels are shorter.
+     - The README's table of core-minutes by bench and the minutes of one row, from a whole run.
+   * - F4
+     - With the trim search on the divider-and-VCO bench no CI run exercised the test switch, the sink's enable or the logic's test mode, and a search that did not settle would have left ``inl`` without a figure.
+     - medium-high
+     - The ``column`` run converts a test-mode row after its pixel row in the same transient, and the agreement run prints each figure as soon as it has it.
+     - Row ``test_path_gain`` of the project's configuration (bench ``column`` at tt), rows ``inl`` and ``model_agreement``, and the record of ``make trim``.
+   * - F5
+     - The power budget left 7.6 uW for the ring's rework.
+     - medium
+     - The rework is funded by a low-current replica with a buffer. Neither is built yet.
+     - Rows ``power_transistor`` and ``logic_power``, the goal ``column_power_uw``.

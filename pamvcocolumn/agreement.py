@@ -1,66 +1,98 @@
-"""Whole column against a straight line through its own divider and VCO at the same corner.
+"""Whole column against its prediction at the corner's own trim code.
 
-The line takes the conversion gain between 21% and 79% of the swing at the column's trim code, as the
-production trim does; the Python model replaces it once it covers the tuning-curve polynomial.
+The trim search and the tuning-curve staircase run on the divider-and-VCO bench in one session. A level is
+predicted by the straight line through the gain measured at the trimmed code, until the model replaces it:
+
+    code = 8 + g x swing_mv
+
+Dark, mid-scale and near-full-scale rows of the whole column then run at that code, each its own ngspice
+process, side by side. Every figure is printed as soon as it is known.
 """
 
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import measure, spicerun
-from .measure import MeasurementError
+from . import dividervco, measure, spicerun, trim
+from .measure import MeasurementError, TARGET_CODES_PER_MV
 
 PEDESTAL = 8
-GAIN_RUN = """.control
-shell 'date +%s.%N > start_time'
-save v(ring_clk) v(half)
-tran 50p 0.69u 0 50p
-meas tran s0 when v(ring_clk)=v(half) rise=1 td=250n
-meas tran e0 when v(ring_clk)=v(half) rise=11 td=250n to=420n
-meas tran s1 when v(ring_clk)=v(half) rise=1 td=520n
-meas tran e1 when v(ring_clk)=v(half) rise=11 td=520n to=690n
-let low_hz = 10/(e0 - s0)
-let high_hz = 10/(e1 - s1)
-print low_hz high_hz
-.endc
-"""
+SWINGS = (0.0, 0.25, 0.475)
+MID_SCALE = 0.25
 
 
 def predicted_code(gain, swing_mv):
     return PEDESTAL + gain * swing_mv
 
 
+def largest_error(errors):
+    """The error of largest size, with its sign."""
+    if not errors:
+        raise MeasurementError("no level converted")
+    return max(errors, key=abs)
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def pixel_row(swing, code, folder):
+    name = f"row_{round(swing * 1e3)}mv"
+    text = spicerun.deck(f"agreement: pixel row at swing {swing} V, trim code {code}", [
+        spicerun.ROOT / "benches" / "column_row.inc",
+        f".param swing={swing} code={code}",
+        spicerun.ROOT / "benches" / "column_row.ctl"], folder)
+    return spicerun.run(name, text, folder, ["code", "swing_mv"])
+
+
 def main():
     started = time.monotonic()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    swing = os.environ.get("SIGNOFF_SWING")
-    if swing is None:
-        raise MeasurementError("SIGNOFF_SWING is not set: the row gives the pixel swing")
-    code = int(os.environ.get("SIGNOFF_CODE", "5"))
-    root = spicerun.ROOT
 
-    blocks = spicerun.deck("agreement: divider and VCO", [
-        root / "benches" / "divider_vco.inc",
-        f".param code={code} lv0=0.106 lv1=0.394",
-        ".option method=trap reltol=1e-3",
-        GAIN_RUN], folder)
-    block = spicerun.run("blocks", blocks, folder, ["low_hz", "high_hz"])
-    gain = measure.gain_codes_per_mv(0.106, block["low_hz"], 0.394, block["high_hz"])
+    # trim search and staircase at the chosen code
+    with dividervco.Session(folder) as session:
+        result = trim.search(session.point)
+        for name, value in trim.figures(result).items():
+            say(name, value)
+        code, gain = result.chosen.code, result.chosen.gain
+        levels = dividervco.STAIRCASE_V
+        frequencies = session.frequencies(code, levels)
+    with open(folder / "staircase.txt", "w") as record:
+        record.writelines(f"{level:.4f} {frequency:.9g}\n" for level, frequency in zip(levels, frequencies))
+    say("inl_lsb", measure.inl_lsb(levels, frequencies))
+    say("blocks_runtime_s", time.monotonic() - started)
 
-    row = spicerun.deck("agreement: one row of the column", [
-        root / "benches" / "column_row.inc",
-        f".param swing={float(swing)} code={code}",
-        root / "benches" / "column_row.ctl"], folder)
-    column = spicerun.run("column", row, folder, ["code", "swing_mv"])
-
-    error = column["code"] - predicted_code(gain, column["swing_mv"])
-    print(f"block_gain = {gain:.6g}")
-    print(f"column_code = {column['code']:.0f}")
-    print(f"column_swing_mv = {column['swing_mv']:.6g}")
-    print(f"error_lsb = {error:.6g}")
-    print(f"runtime_s = {time.monotonic() - started:.1f}")
+    # whole-column rows side by side
+    folders = {swing: folder / f"row_{round(swing * 1e3)}mv" for swing in SWINGS}
+    for row_folder in folders.values():
+        row_folder.mkdir(exist_ok=True)
+        for init in folder.glob(".spiceinit"):
+            (row_folder / init.name).write_text(init.read_text())
+    with ThreadPoolExecutor(len(SWINGS)) as pool:
+        runs = {swing: pool.submit(pixel_row, swing, code, folders[swing]) for swing in SWINGS}
+        errors, failed = [], []
+        for swing, run in runs.items():
+            label = f"{round(swing * 1e3)}mv"
+            try:
+                row = run.result()
+            except MeasurementError as problem:
+                print(f"error: row at swing {swing} V: {problem}", file=sys.stderr, flush=True)
+                failed.append(swing)
+                continue
+            error = row["code"] - predicted_code(gain, row["swing_mv"])
+            errors.append(error)
+            say(f"code_{label}", row["code"])
+            say(f"swing_mv_{label}", row["swing_mv"])
+            say(f"error_{label}", error)
+            if swing == MID_SCALE:
+                say("convert_error_lsb", row["code"] - PEDESTAL - TARGET_CODES_PER_MV * row["swing_mv"])
+    if not failed:
+        say("error_lsb", largest_error(errors))
+    say("runtime_s", time.monotonic() - started)
+    if failed:
+        raise MeasurementError(f"{len(failed)} of {len(SWINGS)} rows failed")
 
 
 if __name__ == "__main__":

@@ -23,12 +23,6 @@ def runtime_s(folder):
     return time.time() - started
 
 
-def tuning(folder):
-    """INL of the staircase that the deck recorded as rows of column level and ring frequency."""
-    levels, frequencies = noise.read_spectrum(folder / "staircase.txt")
-    return {"inl_lsb": measure.inl_lsb(levels, frequencies)}
-
-
 def trim_step(folder):
     """Largest relative gain change between neighbouring codes among the recorded rows of code and gain."""
     codes, gains = noise.read_spectrum(folder / "trim_gains.txt")
@@ -47,7 +41,7 @@ def read_noise(folder):
     return {"read_noise_uv": noise.cds_noise_rms(frequencies, density) * 1e6}
 
 
-BENCHES = {"tuning": tuning, "trim_step": trim_step, "noise": read_noise, "runtime": lambda folder: {}}
+BENCHES = {"trim_step": trim_step, "noise": read_noise, "runtime": lambda folder: {}}
 
 
 def main(argv):

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 COSIM = ROOT / "build" / "rtl" / "column_ctrl.vvp"
 _INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.I | re.M)
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-_ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|undefined parameter", re.I | re.M)
 
 
@@ -58,7 +58,7 @@ def run(name, text, folder, needed):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or _ERROR.search(log):
+    if done.returncode != 0 or ERROR.search(log):
         raise MeasurementError(f"ngspice failed on {path}; see {name}.log")
     values = printed(log)
     missing = [figure for figure in needed if figure not in values]

@@ -1,170 +1,221 @@
-"""Production gain trim of the column through its test input.
+"""Gain trim of the column, one method for the production trim and for every bench's trim search.
 
-A test row drives the lower level on vtest up to cycle 75 and the higher one from cycle 76, and reads
+The gain g(k) at trim code k is the slope between 21% and 79% of the swing, in codes/mV. The bank's units are
+equal, so between two measured codes a and b
 
-    code = 8 + gain x (higher - lower in mV)
+    g(k) = g(a) + (k - a) (g(b) - g(a)) / (b - a)
+    s(k) = (g(b) - g(a)) / (b - a) / g(k)                    relative step at code k
 
-The gain at a trim code is the slope between two test rows whose steps are 21% and 79% of the swing.
-The bank's units are equal, so from one measured code k0
+and the gain error is e(k) = g(k) / 2.0 - 1. The span over the whole 0.5 V swing falls short of the chord by
+the curve's end deficit d
 
-    gain(k) = gain(k0) x (C_in/C_u + k) / (C_in/C_u + k0)
+    span = g x 500 mV x (1 - d)                               in codes
+    e_min = 83 MHz / (83.33 MHz x (1 - d)) - 1                least error that keeps 83 MHz, about d - 0.4%
 
-The trim takes the code whose predicted gain lies nearest to 1.0015 times the target and measures the
-gain there again with two more test rows.
+The trim aims at e_min + s/2, with d measured at the first code, then measures again at the chosen code and
+takes one code's step towards e_min <= e <= +1% when that check misses. It reports the gain and span that it
+measured at the code that it leaves.
 """
 
 import argparse
+import datetime
 import json
 import math
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import spicerun
-from .measure import MeasurementError, TARGET_CODES_PER_MV
+from .measure import MeasurementError, SWING_V, TARGET_CODES_PER_MV, lsb_hz
 
 PEDESTAL = 8
 CODE_MAX = 1023
 TRIM_MAX = 63
 NOMINAL_CODE = 5
-AIM = 1.0015 * TARGET_CODES_PER_MV
+SPAN_MIN_HZ = 83e6
+GAIN_LIMIT_PCT = 1.0
 STEPS_V = (0.106, 0.394)
 # the column's reset level at tt (pixel bench, schematic), where a pixel's test row would start from
 HIGHER_LEVEL_V = 1.07
-# kit's typical cap_cmim: area and edge terms
-CMIM_AREA_FF_PER_UM2 = 1.5
-CMIM_EDGE_FF_PER_UM = 0.04
-PROCESSES = 2
+PROCESSES = 3
+# the 79% test row saturates above 2.58 codes/mV, which code 63 reaches at tt, and code 31 stays below 2.5
+# for any part whose code 0 lies below the target
+TEST_ROW_LAST_CODE = 31
 
-RECORD_KEYS = {"corner": str, "unit_ratio": float, "rows": list, "gains": list, "predicted_gain": float,
-               "chosen_code": int, "remeasured_gain": float, "gain_error_pct": float}
+RECORD_KEYS = {"corner": str, "points": list, "rows": list, "chosen_code": int, "gain": float,
+               "gain_error_pct": float, "span_mhz": float, "deficit_pct": float}
+POINT_KEYS = {"trim_code": int, "gain": float}
 ROW_KEYS = {"trim_code": int, "lower_v": float, "higher_v": float, "code": int}
-GAIN_KEYS = {"trim_code": int, "gain": float}
 
 
 class TrimError(MeasurementError):
     """A trim that can't give its code, or a record that can't be read."""
 
 
-def cmim_ff(width_um, length_um):
-    return CMIM_AREA_FF_PER_UM2 * width_um * length_um + CMIM_EDGE_FF_PER_UM * 2 * (width_um + length_um)
+@dataclass(frozen=True)
+class Point:
+    """Gain at one trim code and, where the swing's ends were driven, the span over the whole swing in codes."""
+
+    code: int
+    gain: float
+    span_codes: float = None
+
+    @property
+    def error_pct(self):
+        return (self.gain / TARGET_CODES_PER_MV - 1.0) * 100.0
+
+    @property
+    def deficit(self):
+        if self.span_codes is None:
+            raise TrimError(f"no span was measured at trim code {self.code}")
+        return 1.0 - self.span_codes / (self.gain * SWING_V * 1e3)
+
+    @property
+    def span_mhz(self):
+        if self.span_codes is None:
+            raise TrimError(f"no span was measured at trim code {self.code}")
+        return self.span_codes * lsb_hz() / 1e6
 
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+@dataclass(frozen=True)
+class Trim:
+    """Points in the order measured; the last one is the code that the trim leaves."""
+
+    points: tuple
+
+    @property
+    def chosen(self):
+        return self.points[-1]
+
+    @property
+    def steps(self):
+        return len(self.points) - 3
 
 
-def spice_number(text):
-    """A SPICE value with its scale letter, as netlisters and extractors write it (2.85u, 2.85e-6)."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?(?:f|h|s|v|a|ohm)?", text.strip().lower())
-    if not match:
-        raise ValueError(f"{text} is not a SPICE number")
-    return float(match[1]) * SCALE.get(match[2], 1.0)
+def least_error_pct(deficit):
+    """Least gain error whose span still reaches 83 MHz, for an end deficit d."""
+    full_span_hz = TARGET_CODES_PER_MV * SWING_V * 1e3 * lsb_hz()
+    return (SPAN_MIN_HZ / (full_span_hz * (1.0 - deficit)) - 1.0) * 100.0
 
 
-def _subcircuit(text, name):
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.I | re.M | re.S)
-    if not match:
-        raise TrimError(f"the netlist holds no subcircuit {name}")
-    return match[0]
+def aimed_code(low, high, deficit):
+    """Code whose interpolated error lies nearest to e_min + s/2."""
+    if high.code == low.code:
+        raise TrimError("the two trim codes are the same")
+    slope = (high.gain - low.gain) / (high.code - low.code)
+    if slope <= 0:
+        raise TrimError(f"the gain does not rise with the trim code ({low.gain:.4g} at {low.code}, "
+                        f"{high.gain:.4g} at {high.code})")
+    floor_pct = least_error_pct(deficit)
+
+    def distance(code):
+        gain = low.gain + (code - low.code) * slope
+        error_pct = (gain / TARGET_CODES_PER_MV - 1.0) * 100.0
+        return abs(error_pct - (floor_pct + 50.0 * slope / gain))
+
+    return min(range(TRIM_MAX + 1), key=distance)
 
 
-def _capacitors(text):
-    """Nodes and capacitance of every cap_cmim in a subcircuit, in fF."""
-    found = []
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) < 4 or fields[3].lower() != "cap_cmim":
-            continue
-        values = dict(field.lower().split("=", 1) for field in fields[4:] if "=" in field)
-        try:
-            width, length = spice_number(values["w"]) * 1e6, spice_number(values["l"]) * 1e6
-            copies = spice_number(values.get("m", "1"))
-        except (KeyError, ValueError):
-            raise TrimError(f"cap_cmim without a readable size: {line.strip()}") from None
-        found.append(({fields[1].lower(), fields[2].lower()}, copies * cmim_ff(width, length)))
-    return found
+def miss_direction(point):
+    """+1 when the check needs a higher gain, -1 a lower one, 0 when it holds gain and span."""
+    if point.error_pct > GAIN_LIMIT_PCT:
+        return -1
+    if point.error_pct < -GAIN_LIMIT_PCT or point.span_mhz * 1e6 < SPAN_MIN_HZ:
+        return 1
+    return 0
 
 
-def unit_ratio(netlist_text):
-    """C_in / C_u: the divider's input capacitance between col and vg over one unit of the trim bank."""
-    c_in = sum(value for nodes, value in _capacitors(_subcircuit(netlist_text, "divider")) if nodes == {"col", "vg"})
-    bank = [value for nodes, value in _capacitors(_subcircuit(netlist_text, "trim_bank")) if "vg" in nodes]
-    if c_in <= 0 or len(bank) != TRIM_MAX:
-        raise TrimError(f"expected C_in and {TRIM_MAX} bank units, found {c_in:.4g} fF and {len(bank)} units")
-    return c_in / (sum(bank) / TRIM_MAX)
+def search(measure, first=0, last=TRIM_MAX):
+    """The trim: measure(code, ends) gives a Point, with the span when ends is true."""
+    if not 0 <= first < last <= TRIM_MAX:
+        raise TrimError(f"codes {first} and {last} do not bracket a part of the bank")
+    low = measure(first, True)
+    high = measure(last, False)
+    points = [low, high, measure(aimed_code(low, high, low.deficit), True)]
+    direction = miss_direction(points[-1])
+    neighbour = points[-1].code + direction
+    if direction and 0 <= neighbour <= TRIM_MAX:
+        points.append(measure(neighbour, True))
+    return Trim(tuple(points))
 
 
-def predicted_gain(gain, code, ratio, new_code):
-    return gain * (ratio + new_code) / (ratio + code)
+def coverage_pct(low, high):
+    """How far the target lies inside the gains of codes 0 and 63, as a share of the target."""
+    if (low.code, high.code) != (0, TRIM_MAX):
+        raise TrimError("coverage needs the gains at codes 0 and 63")
+    return min(TARGET_CODES_PER_MV - low.gain, high.gain - TARGET_CODES_PER_MV) / TARGET_CODES_PER_MV * 100.0
 
 
-def chosen_code(gain, code, ratio):
-    """Code whose predicted gain lies nearest to the aim, within the bank."""
-    return min(range(TRIM_MAX + 1), key=lambda k: abs(predicted_gain(gain, code, ratio, k) - AIM))
+def figures(result):
+    """The figures that every trim prints, from the code that it leaves."""
+    chosen = result.chosen
+    return {"trim_code": chosen.code, "gain": chosen.gain, "gain_error_pct": chosen.error_pct,
+            "span_mhz": chosen.span_mhz, "deficit_pct": chosen.deficit * 100.0, "trim_steps": result.steps}
 
+
+# production trim through the test input
 
 def row_levels(step_v, higher_v=HIGHER_LEVEL_V):
     """Lower level first, as a pixel gives it: a descending pair takes vg below its reset level."""
     return tuple(sorted((higher_v - abs(step_v), higher_v)))
 
 
-def measure_gain(row, trim_code, steps_v=STEPS_V, higher_v=HIGHER_LEVEL_V, mapper=map, repeats=1):
-    """Gain in codes/mV from test rows at one trim code, each level run `repeats` times, and the rows as run.
+class TestRows:
+    """Points from test rows: codes at 21% and 79% of the swing, and at the whole swing for the span."""
 
-    A simulated row carries no noise, so one row a level is enough there. On silicon a single row gives the slope
-    to about 0.24% rms, and 64 rows a level bring that to about 0.03%.
-    """
-    small, large = sorted(abs(step) for step in steps_v)
-    if large - small <= 0:
-        raise TrimError("the two test steps are equal")
-    if repeats < 1:
-        raise TrimError(f"{repeats} rows a level")
-    levels = [row_levels(step, higher_v) for step in (small, large) for _ in range(repeats)]
-    codes = list(mapper(lambda pair: row(trim_code, *sorted(pair)), levels))
-    for code in codes:
-        if not isinstance(code, int) or not 0 <= code <= CODE_MAX:
-            raise TrimError(f"test row read {code!r}, not a code")
-        if code in (0, CODE_MAX):
-            raise TrimError(f"test row at trim code {trim_code} read {code}, the end of the range")
-    mean_small = sum(codes[:repeats]) / repeats
-    mean_large = sum(codes[repeats:]) / repeats
-    gain = (mean_large - mean_small) / ((large - small) * 1e3)
-    if gain <= 0:
-        raise TrimError(f"gain {gain:.4g} codes/mV at trim code {trim_code}: the code falls with the step")
-    rows = [{"trim_code": trim_code, "lower_v": low, "higher_v": high, "code": code}
-            for (low, high), code in zip(levels, codes)]
-    return gain, rows
+    def __init__(self, row, steps_v=STEPS_V, higher_v=HIGHER_LEVEL_V, mapper=map, repeats=1):
+        small, large = sorted(abs(step) for step in steps_v)
+        if large - small <= 0:
+            raise TrimError("the two test steps are equal")
+        if repeats < 1:
+            raise TrimError(f"{repeats} rows a level")
+        self.row, self.steps, self.higher_v = row, (small, large), higher_v
+        self.mapper, self.repeats = mapper, repeats
+        self.rows = []
 
-
-def trim(row, corner, ratio, first_code=NOMINAL_CODE, steps_v=STEPS_V, higher_v=HIGHER_LEVEL_V, mapper=map,
-         repeats=1):
-    """Record of the trim: gain at the first code, the chosen code and its gain measured again."""
-    if not 0 <= first_code <= TRIM_MAX:
-        raise TrimError(f"first code {first_code} is outside the bank")
-    gain, rows = measure_gain(row, first_code, steps_v, higher_v, mapper, repeats)
-    code = chosen_code(gain, first_code, ratio)
-    remeasured, more = measure_gain(row, code, steps_v, higher_v, mapper, repeats)
-    return {
-        "corner": corner,
-        "unit_ratio": ratio,
-        "rows": rows + more,
-        "gains": [{"trim_code": first_code, "gain": gain}, {"trim_code": code, "gain": remeasured}],
-        "predicted_gain": predicted_gain(gain, first_code, ratio, code),
-        "chosen_code": code,
-        "remeasured_gain": remeasured,
-        "gain_error_pct": (remeasured / TARGET_CODES_PER_MV - 1.0) * 100.0,
-    }
+    def __call__(self, trim_code, ends):
+        steps = self.steps + ((SWING_V,) if ends else ())
+        levels = [row_levels(step, self.higher_v) for step in steps for _ in range(self.repeats)]
+        codes = list(self.mapper(lambda pair: self.row(trim_code, *pair), levels))
+        for code in codes:
+            if not isinstance(code, int) or not 0 <= code <= CODE_MAX:
+                raise TrimError(f"test row read {code!r}, not a code")
+            if code in (0, CODE_MAX):
+                raise TrimError(f"test row at trim code {trim_code} read {code}, the end of the range")
+        self.rows += [{"trim_code": trim_code, "lower_v": low, "higher_v": high, "code": code}
+                      for (low, high), code in zip(levels, codes)]
+        means = [sum(codes[index:index + self.repeats]) / self.repeats
+                 for index in range(0, len(codes), self.repeats)]
+        small, large = self.steps
+        gain = (means[1] - means[0]) / ((large - small) * 1e3)
+        if gain <= 0:
+            raise TrimError(f"gain {gain:.4g} codes/mV at trim code {trim_code}: the code falls with the step")
+        return Point(trim_code, gain, means[2] - PEDESTAL if ends else None)
 
 
-def check_trimmed(record, limit_pct=1.0):
-    """The trimmed gain against the specification's limit."""
-    if abs(record["gain_error_pct"]) > limit_pct:
-        raise TrimError(f"gain error {record['gain_error_pct']:+.3f}% at trim code {record['chosen_code']}, "
+# record
+
+def record(result, corner, rows=()):
+    chosen = result.chosen
+    return {"corner": corner,
+            "points": [{"trim_code": point.code, "gain": point.gain}
+                       | ({"span_codes": point.span_codes} if point.span_codes is not None else {})
+                       for point in result.points],
+            "rows": list(rows), "chosen_code": chosen.code, "gain": chosen.gain,
+            "gain_error_pct": chosen.error_pct, "span_mhz": chosen.span_mhz, "deficit_pct": chosen.deficit * 100.0}
+
+
+def check_trimmed(entry, limit_pct=GAIN_LIMIT_PCT):
+    """The trimmed gain against the specification's limit, and the span against 83 MHz."""
+    if abs(entry["gain_error_pct"]) > limit_pct:
+        raise TrimError(f"gain error {entry['gain_error_pct']:+.3f}% at trim code {entry['chosen_code']}, "
                         f"beyond {limit_pct}%")
-    return record
+    if entry["span_mhz"] * 1e6 < SPAN_MIN_HZ:
+        raise TrimError(f"span {entry['span_mhz']:.2f} MHz at trim code {entry['chosen_code']}, below 83 MHz")
+    return entry
 
 
 def _typed(value, kind, what):
@@ -177,51 +228,55 @@ def _typed(value, kind, what):
     return value
 
 
-def check_record(record):
+def _entries(entry, what, keys):
+    if not entry[what] and what == "points":
+        raise TrimError("record: no points")
+    for index, item in enumerate(entry[what]):
+        if not isinstance(item, dict):
+            raise TrimError(f"record: {what} {index} is not an object")
+        for key, kind in keys.items():
+            if key not in item:
+                raise TrimError(f"record: {what} {index} has no {key}")
+            item[key] = _typed(item[key], kind, f"{what} {index} {key}")
+
+
+def check_record(entry):
     """The record's fields, their types, and that its figures agree with each other."""
-    if not isinstance(record, dict):
+    if not isinstance(entry, dict):
         raise TrimError("record: not an object")
     for key, kind in RECORD_KEYS.items():
-        if key not in record:
+        if key not in entry:
             raise TrimError(f"record: no {key}")
-        record[key] = _typed(record[key], kind, key)
-    for what, keys in (("rows", ROW_KEYS), ("gains", GAIN_KEYS)):
-        if not record[what]:
-            raise TrimError(f"record: no {what}")
-        for index, entry in enumerate(record[what]):
-            if not isinstance(entry, dict):
-                raise TrimError(f"record: {what} {index} is not an object")
-            for key, kind in keys.items():
-                if key not in entry:
-                    raise TrimError(f"record: {what} {index} has no {key}")
-                entry[key] = _typed(entry[key], kind, f"{what} {index} {key}")
-    if any(entry["lower_v"] >= entry["higher_v"] for entry in record["rows"]):
+        entry[key] = _typed(entry[key], kind, key)
+    _entries(entry, "points", POINT_KEYS)
+    _entries(entry, "rows", ROW_KEYS)
+    if any(item["lower_v"] >= item["higher_v"] for item in entry["rows"]):
         raise TrimError("record: a row drives a descending pair")
-    if any(entry["gain"] <= 0 for entry in record["gains"]):
+    if any(item["gain"] <= 0 for item in entry["points"]):
         raise TrimError("record: a gain is not positive")
-    code, last = record["chosen_code"], record["gains"][-1]
-    if not 0 <= code <= TRIM_MAX or last["trim_code"] != code:
-        raise TrimError(f"record: chosen code {code} is outside the bank or was not measured last")
-    if not math.isclose(last["gain"], record["remeasured_gain"], rel_tol=1e-9):
-        raise TrimError("record: the remeasured gain differs from the gain at the chosen code")
-    error = (record["remeasured_gain"] / TARGET_CODES_PER_MV - 1.0) * 100.0
-    if not math.isclose(error, record["gain_error_pct"], rel_tol=1e-6, abs_tol=1e-9):
-        raise TrimError("record: the gain error does not follow from the remeasured gain")
-    return record
+    code, last = entry["chosen_code"], entry["points"][-1]
+    if not 0 <= code <= TRIM_MAX or last["trim_code"] != code or "span_codes" not in last:
+        raise TrimError(f"record: chosen code {code} is outside the bank or was not measured last with its span")
+    point = Point(code, last["gain"], _typed(last["span_codes"], float, "span_codes"))
+    for key, value in (("gain", point.gain), ("gain_error_pct", point.error_pct), ("span_mhz", point.span_mhz),
+                       ("deficit_pct", point.deficit * 100.0)):
+        if not math.isclose(entry[key], value, rel_tol=1e-6, abs_tol=1e-9):
+            raise TrimError(f"record: {key} does not follow from the last point")
+    return entry
 
 
-def write_record(record, path):
-    Path(path).write_text(json.dumps(check_record(record), indent=2) + "\n")
+def write_record(entry, path):
+    Path(path).write_text(json.dumps(check_record(entry), indent=2) + "\n")
 
 
 def read_record(path):
     try:
-        record = json.loads(Path(path).read_text())
+        entry = json.loads(Path(path).read_text())
     except OSError as error:
         raise TrimError(f"{path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise TrimError(f"{path}: not JSON ({error.msg})") from None
-    return check_record(record)
+    return check_record(entry)
 
 
 # test rows in ngspice
@@ -244,10 +299,6 @@ let trim_read = trim_read + 8*(trim_bit3 gt half_level) + 16*(trim_bit4 gt half_
 print trim_read
 .endc
 """
-
-
-def row_deck(header, netlist, trim_code, lower_v, higher_v, folder):
-    return row_template(header, netlist, folder).format(trim_code=trim_code, lower_v=lower_v, higher_v=higher_v)
 
 
 def row_template(header, netlist, folder):
@@ -308,83 +359,85 @@ class SpiceRows:
                 for (code, lower, higher), values in sorted(self.printed.items())]
 
 
-# header and netlist of make trim, outside signoff
-CORNER_LIBRARIES = {"tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", "dio_tt", 1.2, 3.3, 27)}
-COLUMN_CELLS = ["pixel", "col_sink", "test_switch", "level_shifter", "divider", "trim_bank", "vco_bias",
-                "vi_stage", "vco", "phase_latch"]
-KIT_CELLS = ["sg13g2_inv_1", "sg13g2_or2_1"]
+CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
-def kit_files(folder, corner="tt"):
-    """Header with the kit's models at the corner, and the project's netlists with the kit cells they use."""
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    models = pdk / "libs.tech" / "ngspice" / "models"
-    mos, res, cap, hbt, dio, vdd, vddpix, temp = CORNER_LIBRARIES[corner]
-    header = [f"* kit models at {corner}"]
-    header += [f".lib {models}/cornerMOSlv.lib {mos}", f".lib {models}/cornerMOShv.lib {mos}",
-               f".lib {models}/cornerRES.lib {res}", f".lib {models}/cornerCAP.lib {cap}",
-               f".lib {models}/cornerHBT.lib {hbt}", f".lib {models}/cornerDIO.lib {dio}",
-               ".option seed=1 method=gear reltol=1e-4", f".temp {temp}",
-               f".param vdd={vdd}", f".param vddpix={vddpix}", ""]
-    netlist = []
-    for cell in COLUMN_CELLS:
-        path = spicerun.ROOT / "build" / "spice" / f"{cell}.spice"
-        if not path.exists():
-            raise TrimError(f"{path} is missing: run make netlist")
-        netlist.append(_subcircuit(path.read_text(), cell))
-    library = (pdk / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text()
-    netlist += [_subcircuit(library, cell) for cell in KIT_CELLS]
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text("\n".join(header))
-    (folder / "netlist.spice").write_text("\n".join(netlist) + "\n")
-    # the kit's init finds its models through $PDK, which the caller may not set
-    init = (pdk / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-    init = init.replace("$PDK_ROOT/$PDK", str(pdk)).replace("$PDK_ROOT/ihp-sg13g2", str(pdk))
-    (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-    return folder / "header.spice", folder / "netlist.spice"
+def collect(folder, output):
+    """The record of make trim at every corner from its run folders, failures too."""
+    lines = ["Production trim", "===============", "",
+             f"Generated by ``make trim`` (``pamvcocolumn/trim.py``) on {datetime.date.today()} from ``signoff sim`` "
+             "of ``benches/production_trim.toml``: test rows of the whole column through its test input, with the "
+             "divider, trim bank and VCO extracted. Edit the generator, not this file.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Corner", "     - Codes measured", "     - Chosen code", "     - Gain (codes/mV)",
+             "     - Gain error", "     - Span", "     - End deficit", "     - Result"]
+    reports = []
+    for corner in CORNERS:
+        run = Path(folder) / corner
+        try:
+            entry = read_record(run / "trim_record.json")
+        except TrimError as problem:
+            log = run / "command.log"
+            errors = [line for line in (log.read_text().splitlines() if log.exists() else []) if "error" in line]
+            lines += [f"   * - {corner}", "     - no record", "     -", "     -", "     -", "     -", "     -",
+                      f"     - failed: {errors[-1] if errors else problem}"]
+            continue
+        try:
+            check_trimmed(dict(entry))
+            verdict = "meets 1% and 83 MHz"
+        except TrimError as problem:
+            verdict = f"misses: {problem}"
+        lines += [f"   * - {corner}", f"     - {', '.join(str(point['trim_code']) for point in entry['points'])}",
+                  f"     - {entry['chosen_code']}", f"     - {entry['gain']:.4f}",
+                  f"     - {entry['gain_error_pct']:+.2f}%", f"     - {entry['span_mhz']:.2f} MHz",
+                  f"     - {entry['deficit_pct']:.2f}%", f"     - {verdict}"]
+        reports += ["", f"Rows at {corner}:", "", "::", ""]
+        reports += [f"   trim code {row['trim_code']:2d}, {row['lower_v']:.3f} V then {row['higher_v']:.3f} V: "
+                    f"code {row['code']}" for row in entry["rows"]]
+    Path(output).write_text("\n".join(lines + reports) + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pamvcocolumn.trim")
+    parser.add_argument("--collect", nargs=2, metavar=("RUNS", "RECORD"),
+                        help="write the record of every corner's run folder under RUNS to RECORD, and stop")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/trim"))
     parser.add_argument("--record", help="where the record goes (default: trim_record.json in the folder)")
-    parser.add_argument("--first-code", type=int, default=NOMINAL_CODE)
     parser.add_argument("--rows-per-level", type=int, default=1,
                         help="test rows averaged at each level; simulated rows carry no noise")
     options = parser.parse_args(argv)
+    if options.collect:
+        collect(*options.collect)
+        return
     started = time.monotonic()
     folder = Path(options.folder)
-
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
-        if options.corner not in CORNER_LIBRARIES:
-            raise TrimError(f"outside signoff only {', '.join(CORNER_LIBRARIES)} has a header")
-        header, netlist = kit_files(folder, options.corner)
-    ratio = unit_ratio(Path(netlist).read_text())
+        raise TrimError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist "
+                        "(make trim runs this through signoff sim)")
 
+    rows = SpiceRows(header, netlist, folder)
     with ThreadPoolExecutor(PROCESSES) as pool:
-        rows = SpiceRows(header, netlist, folder)
-        record = trim(rows, options.corner, ratio, options.first_code, mapper=pool.map,
-                      repeats=options.rows_per_level)
+        points = TestRows(rows, mapper=pool.map, repeats=options.rows_per_level)
+        result = search(points, last=TEST_ROW_LAST_CODE)
+    entry = record(result, options.corner, points.rows)
     path = Path(options.record) if options.record else folder / "trim_record.json"
-    write_record(record, path)
+    write_record(entry, path)
     read_record(path)
 
-    for entry in record["rows"]:
-        print(f"row at trim code {entry['trim_code']}: {entry['lower_v']:.3f} V then {entry['higher_v']:.3f} V, "
-              f"code {entry['code']}")
+    for row in entry["rows"]:
+        print(f"row at trim code {row['trim_code']}: {row['lower_v']:.3f} V then {row['higher_v']:.3f} V, "
+              f"code {row['code']}")
     print("\n".join(rows.report()))
-    print(f"unit_ratio = {ratio:.6g}")
-    print(f"first_gain = {record['gains'][0]['gain']:.6g}")
-    print(f"predicted_gain = {record['predicted_gain']:.6g}")
-    print(f"trim_code = {record['chosen_code']}")
-    print(f"gain = {record['remeasured_gain']:.6g}")
-    print(f"gain_error_pct = {record['gain_error_pct']:.6g}")
+    low, high = result.points[:2]
+    print(f"gain_first = {low.gain:.6g}")
+    print(f"gain_last = {high.gain:.6g}")
+    for name, value in figures(result).items():
+        print(f"{name} = {value:.6g}")
     print(f"runtime_s = {time.monotonic() - started:.1f}")
     print(f"record: {path}")
-    check_trimmed(record)
+    check_trimmed(entry)
 
 
 if __name__ == "__main__":

@@ -20,12 +20,20 @@ def test_prediction_adds_the_pedestal_and_scales_with_gain():
     assert agreement.predicted_code(1.9, 250.0) == pytest.approx(483.0)
 
 
-def test_a_missing_swing_or_header_fails(monkeypatch, tmp_path):
+def test_the_largest_error_keeps_its_sign_in_either_order():
+    assert agreement.largest_error([3.0, -5.0, 1.0]) == -5.0
+    assert agreement.largest_error([1.0, -5.0, 3.0]) == -5.0
+    assert agreement.largest_error([-2.0, 4.5]) == 4.5
+    assert agreement.largest_error([4.5, -2.0]) == 4.5
+    with pytest.raises(MeasurementError):
+        agreement.largest_error([])
+
+
+def test_a_missing_header_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.delenv("SIGNOFF_SWING", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(MeasurementError):
         agreement.main()
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(MeasurementError):
         spicerun.deck("nothing", [], tmp_path)
 

@@ -10,23 +10,10 @@ def write_start(folder, seconds_ago=2.0):
     (folder / "start_time").write_text(f"{time.time() - seconds_ago:.3f}\n")
 
 
-def test_tuning_prints_inl_and_runtime(tmp_path, monkeypatch, capsys):
-    levels = np.linspace(0.0, 0.5, 11)
-    frequencies = 120e6 + 166.7e6 * levels
-    frequencies[5] += 2 * measure.lsb_hz()
-    np.savetxt(tmp_path / "staircase.txt", np.column_stack([levels, frequencies]))
-    write_start(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["tuning"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["inl_lsb"]) == pytest.approx(2 * (1 - 1 / 11), rel=1e-4)
-    assert 1.5 < float(printed["runtime_s"]) < 60
-
-
 def test_missing_record_or_start_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_start(tmp_path)
-    assert post.main(["tuning"]) == 1
+    assert post.main(["trim_step"]) == 1
     (tmp_path / "start_time").unlink()
     assert post.main(["runtime"]) == 1
     (tmp_path / "start_time").write_text("garbled\n")

@@ -1,7 +1,5 @@
-import json
 import math
 import os
-import re
 import stat
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,84 +7,163 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from pamvcocolumn import trim
-from pamvcocolumn.measure import MeasurementError
+from pamvcocolumn.measure import MeasurementError, lsb_hz
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-RATIO = 114.7
 SWING_MV = 500.0
+# cubic about mid-swing that leaves the 21%/79% chord alone and takes 0.1659 of its size off the ends
+CHORD_SHARE = 0.29
+END_SHARE = 2 * (0.5 ** 3 - CHORD_SHARE ** 2 * 0.5)
 
 
-def synthetic_column(gain_at_zero, bow_codes=0.0, sign=1, ratio=RATIO):
-    """Test rows of a column whose gain rises by the bank's equal steps, bowed, quantized and saturated as the logic counts.
+class Column:
+    """A column whose gain rises by equal bank steps, with a fixed capacitance on vg, a bend over the codes and an
+    end deficit over the swing.
 
-    The bow is a parabola through both ends of the swing, so the chord between 21% and 79% keeps the line's slope.
+        g(k) = g0 (1 + k s0) (1 + bend k (63 - k) / 63^2)
+        y(x) = g x 500 (x - kappa ((x - 1/2)^3 - 0.0841 (x - 1/2)))      codes over a step x of the swing
     """
-    calls = []
 
-    def row(trim_code, lower_v, higher_v):
+    def __init__(self, g0, s0=0.0088, bend=0.0, deficit=0.005, sign=1):
+        self.g0, self.s0, self.bend, self.kappa, self.sign = g0, s0, bend, deficit / END_SHARE, sign
+        self.calls = []
+
+    def gain(self, code):
+        return self.g0 * (1 + code * self.s0) * (1 + self.bend * code * (63 - code) / 63 ** 2)
+
+    def codes(self, code, share):
+        def shape(x):
+            return x - self.kappa * ((x - 0.5) ** 3 - CHORD_SHARE ** 2 * (x - 0.5))
+        return self.sign * self.gain(code) * SWING_MV * (shape(share) - shape(0.0))
+
+    def point(self, code, ends):
+        self.calls.append((code, ends))
+        chord = (self.codes(code, 0.79) - self.codes(code, 0.21)) / (0.58 * SWING_MV)
+        return trim.Point(code, chord, self.codes(code, 1.0) if ends else None)
+
+    def row(self, code, lower_v, higher_v):
         if lower_v >= higher_v:
             raise AssertionError("a descending pair was driven")
-        calls.append((trim_code, lower_v, higher_v))
-        step = (higher_v - lower_v) * 1e3
-        gain = gain_at_zero * (ratio + trim_code) / ratio
-        share = step / SWING_MV
-        code = math.floor(trim.PEDESTAL + sign * gain * step + 4 * bow_codes * share * (1 - share) + 0.5)
-        return int(min(max(code, 0), trim.CODE_MAX))
+        self.calls.append((code, lower_v, higher_v))
+        value = math.floor(trim.PEDESTAL + self.codes(code, (higher_v - lower_v) * 1e3 / SWING_MV) + 0.5)
+        return int(min(max(value, 0), trim.CODE_MAX))
 
-    row.calls = calls
-    return row
+    def error_pct(self, code):
+        return (self.point(code, False).gain / 2.0 - 1) * 100
 
 
-def gain_at_zero_for(code, gain=trim.AIM, ratio=RATIO):
-    return gain * ratio / (ratio + code)
+def g0_for(code, column_s0=0.0088, error_pct=0.3):
+    return 2.0 * (1 + error_pct / 100) / (1 + code * column_s0)
 
 
-def test_gain_of_a_straight_column():
-    gain, rows = trim.measure_gain(synthetic_column(1.9), 0)
-    assert gain == pytest.approx(1.9, abs=1 / 288)
-    assert [entry["code"] for entry in rows] == [8 + round(1.9 * 106), 8 + round(1.9 * 394)]
+def aim_error_pct(column, code, deficit=0.005):
+    return trim.least_error_pct(deficit) + 50 * column.s0 / (1 + code * column.s0)
 
 
-def test_recovers_a_known_code_through_bow_and_quantization():
-    for known in (0, 9, 37, 63):
-        record = trim.trim(synthetic_column(gain_at_zero_for(known), bow_codes=6.0), "tt", RATIO)
-        assert record["chosen_code"] == known
-        assert abs(record["gain_error_pct"] - 0.15) < 0.4
+def test_least_error_keeps_the_span():
+    # 83 MHz against 83.33 MHz is -0.4%; a deficit of d adds about d
+    assert trim.least_error_pct(0.0) == pytest.approx(-0.4, abs=1e-9)
+    assert trim.least_error_pct(0.005) == pytest.approx(0.1005, abs=1e-3)
+    gain = 2.0 * (1 + trim.least_error_pct(0.005) / 100)
+    span = trim.Point(5, gain, gain * SWING_MV * 0.995)
+    assert span.span_mhz == pytest.approx(83.0, rel=1e-9)
 
 
-def test_known_code_from_any_first_code():
-    row = synthetic_column(gain_at_zero_for(37), bow_codes=-6.0)
-    for first in (0, 25, 63):
-        assert trim.trim(row, "tt", RATIO, first_code=first)["chosen_code"] == 37
+def test_deficit_and_span_of_a_point():
+    point = trim.Point(5, 2.0, 995.0)
+    assert point.deficit == pytest.approx(0.005)
+    assert point.span_mhz == pytest.approx(995.0 * lsb_hz() / 1e6)
+    assert point.error_pct == pytest.approx(0.0)
+    with pytest.raises(MeasurementError):
+        trim.Point(5, 2.0).span_mhz
 
 
-def test_chosen_code_is_the_nearest_to_the_aim():
-    # a gain of 2.0 at code 0 needs the aim 1.0015 above it: 0.0015 x 114.7 is 0.17 of a step, so code 0
-    assert trim.chosen_code(2.0, 0, RATIO) == 0
-    # 0.6 of a step low rounds to the next code up, 0.4 of a step low stays
-    assert trim.chosen_code(trim.AIM * RATIO / (RATIO + 0.6), 0, RATIO) == 1
-    assert trim.chosen_code(trim.AIM * RATIO / (RATIO + 0.4), 0, RATIO) == 0
+@pytest.mark.parametrize("known", [0, 9, 37, 62])
+def test_a_straight_bank_lands_in_the_window(known):
+    column = Column(g0_for(known))
+    result = trim.search(column.point)
+    chosen = result.chosen
+    step = 100 * column.s0 / (1 + chosen.code * column.s0)
+    assert abs(chosen.error_pct - aim_error_pct(column, chosen.code)) <= step / 2 + 1e-9
+    assert chosen.span_mhz >= 83.0
+    assert chosen.error_pct <= 1.0
 
 
-def test_chosen_code_clamps_to_the_bank():
-    assert trim.chosen_code(1.2, 25, RATIO) == 63
-    assert trim.chosen_code(3.0, 25, RATIO) == 0
+@pytest.mark.parametrize("bend", [-0.015, 0.015])
+@pytest.mark.parametrize("known", [12, 31, 50])
+def test_a_bent_gain_with_a_fixed_capacitance_lands_within_half_a_step(known, bend):
+    # a fixed capacitance from col to vg makes s0 differ from the drawn unit ratio; the bend moves the chord with the code
+    column = Column(g0_for(known, 0.0081), s0=0.0081, bend=bend)
+    result = trim.search(column.point)
+    chosen = result.chosen
+    step = 100 * column.s0 / (1 + chosen.code * column.s0)
+    assert abs(chosen.error_pct - aim_error_pct(column, chosen.code)) <= step / 2 + 0.05
+    assert 83.0 <= chosen.span_mhz and chosen.error_pct <= 1.0
 
 
-def test_predicted_gain_follows_the_bank_steps():
-    assert trim.predicted_gain(2.0, 25, RATIO, 25) == pytest.approx(2.0)
-    assert trim.predicted_gain(2.0, 25, RATIO, 26) == pytest.approx(2.0 * (RATIO + 26) / (RATIO + 25))
-    assert trim.predicted_gain(2.0, 25, RATIO, 0) < 2.0 < trim.predicted_gain(2.0, 25, RATIO, 63)
+def test_a_check_that_misses_takes_one_step():
+    # a strong bend puts the interpolation more than half a step off at mid-bank
+    column = Column(g0_for(31, 0.0088), bend=0.04)
+    result = trim.search(column.point)
+    assert result.steps == 1
+    assert [call[0] for call in column.calls][:2] == [0, 63]
+    assert result.points[-1].code == result.points[-2].code + trim.miss_direction(result.points[-2])
+    assert result.chosen.span_mhz >= 83.0 and result.chosen.error_pct <= 1.0
 
 
-def test_steps_in_either_order_give_the_same_record():
-    forward = synthetic_column(gain_at_zero_for(20), bow_codes=4.0)
-    backward = synthetic_column(gain_at_zero_for(20), bow_codes=4.0)
-    first = trim.trim(forward, "tt", RATIO, steps_v=(0.106, 0.394))
-    second = trim.trim(backward, "tt", RATIO, steps_v=(0.394, 0.106))
+def test_the_check_direction():
+    assert trim.miss_direction(trim.Point(5, 2.03, 2.03 * 500 * 0.995)) == -1
+    assert trim.miss_direction(trim.Point(5, 1.97, 1.97 * 500)) == 1
+    # within the gain limit but short of 83 MHz
+    assert trim.miss_direction(trim.Point(5, 2.0, 2.0 * 500 * 0.995)) == 1
+    assert trim.miss_direction(trim.Point(5, 2.006, 2.006 * 500 * 0.995)) == 0
+
+
+def test_no_step_beyond_the_bank():
+    column = Column(1.2)
+    result = trim.search(column.point)
+    assert result.chosen.code == 63
+    assert result.steps == 0
+    with pytest.raises(MeasurementError):
+        trim.check_trimmed(trim.record(result, "tt"))
+
+
+def test_a_factor_of_two_or_a_swapped_sign_is_caught():
+    with pytest.raises(MeasurementError):
+        trim.check_trimmed(trim.record(trim.search(Column(2 * g0_for(37)).point), "tt"))
+    with pytest.raises(MeasurementError):
+        trim.check_trimmed(trim.record(trim.search(Column(0.5 * g0_for(37)).point), "tt"))
+    with pytest.raises(MeasurementError):
+        trim.search(Column(g0_for(37), sign=-1).point)
+    with pytest.raises(MeasurementError):
+        trim.search(Column(g0_for(37)).point, first=63, last=0)
+
+
+def test_coverage_of_the_bank():
+    low, high = trim.Point(0, 1.9), trim.Point(63, 2.8)
+    assert trim.coverage_pct(low, high) == pytest.approx(5.0)
+    assert trim.coverage_pct(trim.Point(0, 2.1), high) == pytest.approx(-5.0)
+    with pytest.raises(MeasurementError):
+        trim.coverage_pct(trim.Point(5, 1.9), high)
+
+
+@pytest.mark.parametrize("known", [0, 20, 45])
+def test_test_rows_recover_a_known_code_through_quantization(known):
+    column = Column(g0_for(known))
+    rows = trim.TestRows(column.row)
+    result = trim.search(rows, last=trim.TEST_ROW_LAST_CODE)
+    ideal = trim.search(column.point).chosen.code
+    assert abs(result.chosen.code - ideal) <= 1
+    assert abs(result.chosen.error_pct - column.error_pct(result.chosen.code)) < 0.2
+    assert all(call[1] < call[2] for call in column.calls if len(call) == 3)
+
+
+def test_levels_in_either_order_give_the_same_record():
+    forward, backward = Column(g0_for(20)), Column(g0_for(20))
+    first = trim.record(trim.search(trim.TestRows(forward.row, steps_v=(0.106, 0.394)), last=31), "tt")
+    second = trim.record(trim.search(trim.TestRows(backward.row, steps_v=(0.394, -0.106)), last=31), "tt")
     assert first == second
     assert forward.calls == backward.calls
-    assert all(lower < higher for _, lower, higher in forward.calls)
 
 
 def test_levels_are_driven_lower_first():
@@ -94,63 +171,44 @@ def test_levels_are_driven_lower_first():
     assert trim.row_levels(-0.394, 1.07) == pytest.approx((0.676, 1.07))
 
 
-def test_a_factor_of_two_in_gain_is_caught():
-    # twice the gain saturates the upper test row; half of it leaves the bank's reach
-    with pytest.raises(MeasurementError):
-        trim.trim(synthetic_column(2 * gain_at_zero_for(37)), "tt", RATIO)
-    half = trim.trim(synthetic_column(0.5 * gain_at_zero_for(37)), "tt", RATIO)
-    assert half["chosen_code"] == 63
-    assert half["gain_error_pct"] < -30
-    with pytest.raises(MeasurementError):
-        trim.check_trimmed(half)
-    assert trim.check_trimmed(trim.trim(synthetic_column(gain_at_zero_for(37)), "tt", RATIO))
-
-
-def test_a_swapped_sign_is_caught():
-    with pytest.raises(MeasurementError):
-        trim.trim(synthetic_column(gain_at_zero_for(37), sign=-1), "tt", RATIO)
-
-
 def test_a_saturated_or_broken_row_is_caught():
     with pytest.raises(MeasurementError):
-        trim.measure_gain(lambda code, lower, higher: trim.CODE_MAX, 25)
+        trim.TestRows(lambda code, lower, higher: trim.CODE_MAX)(25, False)
     with pytest.raises(MeasurementError):
-        trim.measure_gain(lambda code, lower, higher: 512.5, 25)
+        trim.TestRows(lambda code, lower, higher: 512.5)(25, False)
     with pytest.raises(MeasurementError):
-        trim.trim(synthetic_column(1.9), "tt", RATIO, first_code=64)
+        trim.TestRows(Column(1.9).row, steps_v=(0.2, 0.2))
+    with pytest.raises(MeasurementError):
+        trim.TestRows(Column(1.9).row, repeats=0)
 
 
-def test_unit_ratio_from_the_netlist():
-    netlist = open(os.path.join(CASES, "trim_divider_bank.spice")).read()
-    # 20 units of 2.85 um: 20 x (1.5 x 8.1225 + 0.04 x 11.4) = 252.795 fF; one 1.16 um unit 2.204 fF
-    assert trim.unit_ratio(netlist) == pytest.approx(252.795 / 2.204, rel=1e-6)
+def test_rows_averaged_at_each_level_cancel_a_dither():
+    column = Column(1.9)
+    count = []
 
+    def dithered(code, lower_v, higher_v):
+        count.append(1)
+        return column.row(code, lower_v, higher_v) + (3 if len(count) % 2 else -3)
 
-def test_unit_ratio_refuses_a_short_bank():
-    netlist = open(os.path.join(CASES, "trim_divider_bank.spice")).read()
-    short = "\n".join(line for line in netlist.splitlines() if "XC6[31]" not in line)
-    with pytest.raises(MeasurementError):
-        trim.unit_ratio(short)
-    with pytest.raises(MeasurementError):
-        trim.unit_ratio(netlist.replace(".subckt divider", ".subckt other"))
+    single = trim.TestRows(dithered)(0, False).gain
+    count.clear()
+    averaged = trim.TestRows(dithered, repeats=4)
+    exact = trim.TestRows(column.row)(0, False).gain
+    assert averaged(0, False).gain == pytest.approx(exact, abs=1e-12)
+    assert len(averaged.rows) == 8
+    assert abs(single - exact) > 5 / 288
 
 
 def test_record_round_trip(tmp_path):
-    record = trim.trim(synthetic_column(gain_at_zero_for(30), bow_codes=3.0), "tt", RATIO)
+    column = Column(g0_for(30))
+    rows = trim.TestRows(column.row)
+    entry = trim.record(trim.search(rows, last=31), "tt", rows.rows)
     path = tmp_path / "record.json"
-    trim.write_record(record, path)
+    trim.write_record(entry, path)
     again = trim.read_record(path)
-    assert again == record
-    assert again["chosen_code"] == 30
-    assert len(again["rows"]) == 4
-
-
-def test_a_check_at_the_first_code_keeps_both_gains(tmp_path):
-    record = trim.trim(synthetic_column(gain_at_zero_for(25)), "tt", RATIO, first_code=25)
-    assert [entry["trim_code"] for entry in record["gains"]] == [25, 25]
-    assert len(record["rows"]) == 4
-    trim.write_record(record, tmp_path / "record.json")
-    assert trim.read_record(tmp_path / "record.json") == record
+    assert again == entry
+    assert again["chosen_code"] == entry["points"][-1]["trim_code"]
+    assert len(again["rows"]) == 3 + 2 + 3 * (len(entry["points"]) - 2)
 
 
 def test_a_missing_record_fails(tmp_path):
@@ -167,9 +225,10 @@ def test_a_garbled_record_fails(case):
 
 
 def test_the_good_record_case_reads():
-    record = trim.read_record(os.path.join(CASES, "trim_record_good.json"))
-    assert record["chosen_code"] == 24
-    assert record["gain_error_pct"] == pytest.approx(0.2)
+    entry = trim.read_record(os.path.join(CASES, "trim_record_good.json"))
+    assert entry["chosen_code"] == 6
+    assert entry["gain_error_pct"] == pytest.approx(0.45)
+    assert entry["deficit_pct"] == pytest.approx(0.3)
 
 
 def test_row_figures_are_checked():
@@ -222,7 +281,7 @@ def test_a_good_ngspice_output_reads(tmp_path, monkeypatch):
         rows(25, 1.07, 0.964)
 
 
-def test_rows_run_two_at_a_time(tmp_path, monkeypatch):
+def test_rows_run_side_by_side(tmp_path, monkeypatch):
     programs = tmp_path / "bin"
     programs.mkdir()
     program = programs / "ngspice"
@@ -237,49 +296,7 @@ print(f"vtest_step_mv = {{step}}\\ntester_current_na = 0.4")
     program.chmod(program.stat().st_mode | stat.S_IXUSR)
     monkeypatch.setenv("PATH", f"{programs}{os.pathsep}{os.environ['PATH']}")
     rows = trim.SpiceRows(tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path / "run")
-    with ThreadPoolExecutor(2) as pool:
-        gain, entries = trim.measure_gain(rows, 25, mapper=pool.map)
-    assert gain == pytest.approx(1.9, abs=1 / 288)
-    assert [entry["code"] for entry in entries] == [8 + round(1.9 * 106), 8 + round(1.9 * 394)]
-
-
-@pytest.mark.parametrize("text, value", [("2.85u", 2.85e-6), ("2.85e-6", 2.85e-6), ("1", 1.0), ("3meg", 3e6),
-                                         ("0.5U", 0.5e-6), ("10fF", 10e-15), (".2m", 0.2e-3)])
-def test_spice_numbers_read_with_their_scale(text, value):
-    assert trim.spice_number(text) == pytest.approx(value, rel=1e-12)
-
-
-@pytest.mark.parametrize("text", ["", "u", "2.85x", "w=2.85u", "1e"])
-def test_a_garbled_spice_number_fails(text):
-    with pytest.raises(ValueError):
-        trim.spice_number(text)
-
-
-def test_an_extracted_netlist_gives_the_same_ratio():
-    schematic = open(os.path.join(CASES, "trim_divider_bank.spice")).read()
-    extracted = re.sub(r"([wl])=([0-9.]+)e-6", r"\1=\2u", schematic)
-    extracted = extracted.replace(".subckt divider col vg", ".subckt divider col vg\nXdummy col col cap_cmim l=2.85u w=2.85u", 1)
-    assert extracted != schematic
-    assert trim.unit_ratio(extracted) == pytest.approx(trim.unit_ratio(schematic), rel=1e-12)
-
-
-def test_rows_averaged_at_each_level_cancel_a_dither():
-    straight = synthetic_column(1.9)
-    count = []
-
-    def dithered(trim_code, lower_v, higher_v):
-        count.append(1)
-        return straight(trim_code, lower_v, higher_v) + (3 if len(count) % 2 else -3)
-
-    single, _ = trim.measure_gain(dithered, 0)
-    count.clear()
-    averaged, rows = trim.measure_gain(dithered, 0, repeats=4)
-    exact, _ = trim.measure_gain(straight, 0)
-    assert len(rows) == 8
-    assert averaged == pytest.approx(exact, abs=1e-12)
-    assert abs(single - exact) > 5 / 288
-
-
-def test_no_rows_a_level_fails():
-    with pytest.raises(trim.TrimError):
-        trim.measure_gain(synthetic_column(1.9), 0, repeats=0)
+    with ThreadPoolExecutor(3) as pool:
+        point = trim.TestRows(rows, mapper=pool.map)(25, True)
+    assert point.gain == pytest.approx(1.9, abs=1 / 288)
+    assert point.span_codes == 950

@@ -196,12 +196,14 @@ module tb_column_ctrl;
     // row sequence check
     int row_cycle = 1000;
     int previous_cycle = 1000;
+    int row_index = 0;
     bit row_test = 1'b0;
 
     always @(posedge clk) begin
         if (row_start) begin
             previous_cycle = row_cycle + 1;
             row_cycle = 0;
+            row_index++;
             row_test = test_mode;
         end else begin
             row_cycle++;
@@ -261,20 +263,74 @@ module tb_column_ctrl;
         trim_in = ~value;
     endtask
 
-    // a trim write at a set cycle of the row that runs
-    int         write_cycle = -1;
-    logic [5:0] write_value;
+    // trim writes and test mode changes at set cycles of set rows, each
+    // input sampled on the next edge
+    int         write_at[$];
+    logic [5:0] write_values[$];
+    int         mode_at[$];
+    logic       mode_values[$];
+
+    task automatic write_trim_at(input int row, input int cycle, input logic [5:0] value);
+        write_at.push_back(row * 1000 + cycle);
+        write_values.push_back(value);
+    endtask
+
+    task automatic set_mode_at(input int row, input int cycle, input logic value);
+        mode_at.push_back(row * 1000 + cycle);
+        mode_values.push_back(value);
+    endtask
 
     always @(negedge clk)
-        if (write_cycle >= 0 && row_cycle == write_cycle) begin
+        if (write_at.size() > 0 && write_at[0] == row_index * 1000 + row_cycle) begin
+            logic [5:0] value;
+            value = write_values.pop_front();
+            write_at.delete(0);
             check(psel === 1'b1, "trim written in the middle of a row");
-            trim_in = write_value;
+            trim_in = value;
             trim_load = 1'b1;
             @(negedge clk);
             trim_load = 1'b0;
-            trim_in = ~write_value;
-            write_cycle = -1;
+            trim_in = ~value;
         end
+
+    always @(negedge clk)
+        if (mode_at.size() > 0 && mode_at[0] == row_index * 1000 + row_cycle) begin
+            test_mode = mode_values.pop_front();
+            mode_at.delete(0);
+        end
+
+    // clock activity
+    // Edges of the gated clocks are counted while measuring is set. Their
+    // names are the design's own, so a renamed clock fails to compile here.
+    localparam int CLOCKS = 17;
+
+    string       clock_names[CLOCKS] = '{"clk", "row_clock", "row_upper_clock", "event_clock",
+                                         "control_clock", "strobe_clock", "ring_gates_clock",
+                                         "setup_clock", "phase_clock", "start_clock",
+                                         "signal_clock", "diff_clock", "count_clock",
+                                         "low[1] falling", "capture_clock", "rise_clock",
+                                         "fall_clock"};
+    logic [0:CLOCKS-1] watched;
+    int          edges[CLOCKS];
+    bit          measuring = 1'b0;
+
+    assign watched = {clk, dut.row_clock, dut.row_upper_clock, dut.event_clock,
+                      dut.control_clock, dut.strobe_clock, dut.ring_gates_clock,
+                      dut.setup_clock, dut.phase_clock, dut.start_clock,
+                      dut.signal_clock, dut.diff_clock, dut.counter.count_clock,
+                      ~dut.counter.low[1], dut.counter.capture_clock, dut.counter.rise_clock,
+                      dut.counter.fall_clock};
+
+    for (genvar i = 0; i < CLOCKS; i++) begin : activity
+        always @(posedge watched[i])
+            if (measuring)
+                edges[i]++;
+    end
+
+    task automatic clear_edges();
+        foreach (edges[i])
+            edges[i] = 0;
+    endtask
 
     // result check
     always @(posedge clk)
@@ -304,6 +360,9 @@ module tb_column_ctrl;
         move_pending = 1'b1;
     endtask
 
+    // idle cycles between the last cycle of a row and the next row_start
+    int row_gap = 1;
+
     task automatic run_row(input int cycles_signal, input real start_signal, input real stop_signal,
                            input int cycles_reset, input real start_reset, input real stop_reset,
                            input bit bubble);
@@ -315,6 +374,7 @@ module tb_column_ctrl;
         bit     saturated_signal;
         bit     saturated_reset;
 
+        repeat (row_gap) @(posedge clk);
         @(negedge clk);
         row_start = 1'b1;
         @(posedge clk);
@@ -334,13 +394,14 @@ module tb_column_ctrl;
         // the counter saturates above 1020 ring cycles from its gate
         saturated_signal = (62 * CLK_PERIOD) / period_signal > 1019.0;
         saturated_reset  = (62 * CLK_PERIOD) / period_reset > 1019.0;
-        if (sampled_index.size() < 3)
-            $fatal(1, "phase latch missed a strobe");
-        for (int i = 0; i < 3; i++)
-            index[i] = sampled_index.pop_front();
-        @(posedge clk);
+
+        // the last strobe rose on this edge, and the task returns before the
+        // negative edge on which a row straight after it raises row_start
         #(LATCH_DELAY + 1);
-        index[3] = sampled_index.pop_front();
+        if (sampled_index.size() < 4)
+            $fatal(1, "phase latch missed a strobe");
+        foreach (index[i])
+            index[i] = sampled_index.pop_front();
         total_signal = window_total(index[0], index[1], saturated_signal);
         total_reset  = window_total(index[2], index[3], saturated_reset);
         expected_diff.push_back(total_reset - total_signal);
@@ -429,14 +490,80 @@ module tb_column_ctrl;
         // a trim write in the middle of a row
         check(trim == 6'd42, "trim taken at row start");
         clock_delay = 0.5;
-        write_cycle = 60;
-        write_value = 6'd7;
+        write_trim_at(row_index + 1, 60, 6'd7);
         run_row(180, 2.5, 7.5, 200, 3.5, 1.5, 1'b0);
         row++;
-        check(write_cycle < 0 && trim == 6'd42, "trim kept to the end of its row");
+        check(write_at.size() == 0 && trim == 6'd42, "trim kept to the end of its row");
         run_row(180, 2.5, 7.5, 200, 3.5, 1.5, 1'b0);
         row++;
         check(trim == 6'd7, "trim written in a row taken at the next row start");
+
+        // idle, every gated clock stopped
+        repeat (10) @(posedge clk);
+        clear_edges();
+        measuring = 1'b1;
+        repeat (300) @(posedge clk);
+        measuring = 1'b0;
+        for (int i = 1; i < CLOCKS; i++)
+            check(edges[i] == 0, $sformatf("%s stopped while idle, %0d edges", clock_names[i],
+                                           edges[i]));
+
+        // a trim write and test mode while idle, taken at the next row_start
+        write_trim(6'd19);
+        test_mode = 1'b1;
+        repeat (20) @(posedge clk);
+        #1;
+        check(trim == 6'd7 && !test_en, "trim and test mode held while idle");
+
+        // a row from idle, then rows back to back
+        // Test mode changes in the middle of the first row and on the last
+        // cycles of later ones, and trim writes land one cycle before and on
+        // the edge of a row_start.
+        set_mode_at(row_index + 1, 100, 1'b0);
+        write_trim_at(row_index + 2, 148, 6'd33);
+        write_trim_at(row_index + 3, 149, 6'd50);
+        set_mode_at(row_index + 3, 149, 1'b1);
+        set_mode_at(row_index + 4, 149, 1'b0);
+        run_row(150, 0.5, 0.5, 170, 0.5, 0.5, 1'b0);
+        row++;
+        check(trim == 6'd19 && test_en, "row from idle took the trim and test mode");
+
+        row_gap = 0;
+        run_row(180, 3.5, 6.5, 230, 1.5, 8.5, 1'b0);
+        row++;
+        check(!test_en && trim == 6'd19, "test mode written in a row taken at the next row start");
+
+        run_row(200, 7.5, 2.5, 260, 4.5, 0.02, 1'b1);
+        row++;
+        check(trim == 6'd33, "trim written one cycle before a row start taken by it");
+
+        run_row(150, 0.5, 0.5, 170, 0.5, 0.5, 1'b0);
+        row++;
+        check(trim == 6'd33 && test_en, "trim written on a row start waits for the next one");
+
+        run_row(180, 0.5, 0.5, 180, 0.5, 0.5, 1'b0);
+        row++;
+        check(trim == 6'd50 && !test_en, "trim and test mode after rows back to back");
+
+        // clock edges over one row of rows back to back at 150 MHz
+        run_row(180, 0.5, 0.5, 180, 0.5, 0.5, 1'b0);
+        row++;
+        clear_edges();
+        measuring = 1'b1;
+        run_row(180, 0.5, 0.5, 180, 0.5, 0.5, 1'b0);
+        row++;
+        measuring = 1'b0;
+        begin
+            string line;
+            line = $sformatf("clock edges in a row: %s %0d", clock_names[0], edges[0]);
+            for (int i = 1; i < CLOCKS; i++)
+                line = {line, $sformatf(", %s %0d", clock_names[i], edges[i])};
+            $display("%s", line);
+        end
+        check(edges[0] == 150, "one row of clk cycles measured");
+        run_row(180, 2.5, 7.5, 200, 3.5, 1.5, 1'b0);
+        row++;
+        row_gap = 1;
 
         // last row alone, then idle
         repeat (160) @(posedge clk);

@@ -1,0 +1,107 @@
+import os
+import stat
+import sys
+
+import pytest
+
+from pamvcocolumn import dividervco, measure
+from pamvcocolumn.measure import MeasurementError
+
+# an ngspice in pipe mode whose ring runs at 100 MHz + 160 MHz/V above the reset level, times code/100 + 1
+FAKE = f"""#!{sys.executable}
+import re, sys
+params, times = {{}}, {{}}
+for line in sys.stdin:
+    line = line.strip()
+    if line.startswith("echo "):
+        print(line[5:], flush=True)
+    elif line.startswith("alterparam"):
+        name, value = line.split()[1], line.split()[-1]
+        params[name] = float(value)
+    elif line.startswith("meas"):
+        name = line.split()[2]
+        start = float(re.search(r"td=(\\S+)", line)[1])
+        edge = int(re.search(r"rise=(\\d+)", line)[1])
+        slot = int(name.split("_")[-1])
+        level = params[f"lv{{slot}}"]
+        frequency = (100e6 + 160e6 * level) * (1 + params["code"] / 100)
+        times[name] = start + (edge - 1) / frequency
+    elif line.startswith("print"):
+        for name in line.split()[1:]:
+            if name in times:
+                print(f"{{name}} = {{times[name]:.12e}}")
+            else:
+                print(f"Error: no such vector {{name}}")
+    elif line == "quit":
+        break
+    elif FAIL_ON_TRAN and line.startswith("tran"):
+        print("Error: timestep too small")
+"""
+
+
+def install(folder, text=FAKE, fail_on_tran=False):
+    folder.mkdir(exist_ok=True)
+    program = folder / "ngspice"
+    program.write_text(text.replace("FAIL_ON_TRAN", str(fail_on_tran)))
+    program.chmod(program.stat().st_mode | stat.S_IXUSR)
+    return folder
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "netlist.spice").write_text("* netlist\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    return tmp_path
+
+
+def test_timing_from_the_bench_line():
+    assert dividervco.timing(".param treset=150n settle=100n dwell=170n\n") == pytest.approx((150e-9, 100e-9, 170e-9, 10))
+    assert dividervco.timing(".param treset=0.15u settle=60n dwell=90n cycles=6\n")[3] == 6
+    treset, settle, dwell, cycles = dividervco.timing()
+    assert treset > 0 and settle > 0 and dwell > 0 and cycles >= 2
+
+
+@pytest.mark.parametrize("line", ["", ".param settle=100n dwell=170n\n", ".param treset=150n settle=x dwell=170n\n",
+                                  ".param treset=150n settle=100n dwell=170n cycles=one\n"])
+def test_a_garbled_timing_line_fails(line):
+    with pytest.raises(MeasurementError):
+        dividervco.timing(line)
+
+
+def test_a_session_measures_gain_and_span(bench, monkeypatch):
+    programs = install(bench / "bin")
+    monkeypatch.setenv("PATH", f"{programs}{os.pathsep}{os.environ['PATH']}")
+    with dividervco.Session(bench / "run") as session:
+        point = session.point(25, True)
+        found = session.frequencies(0, [0.0, 0.25])
+    scale = 1.25
+    assert point.gain == pytest.approx(160e6 * scale * 1e-3 / measure.lsb_hz(), rel=1e-6)
+    assert point.span_codes == pytest.approx(160e6 * scale * 0.5 / measure.lsb_hz(), rel=1e-6)
+    assert found == pytest.approx([100e6, 140e6], rel=1e-6)
+    assert session.transients == 2
+
+
+def test_a_session_fails_on_an_ngspice_error(bench, monkeypatch):
+    programs = install(bench / "bin", fail_on_tran=True)
+    monkeypatch.setenv("PATH", f"{programs}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(MeasurementError):
+        with dividervco.Session(bench / "run") as session:
+            session.point(25, True)
+
+
+def test_a_session_fails_when_ngspice_stops(bench, monkeypatch):
+    programs = install(bench / "bin", text=f"#!{sys.executable}\nimport sys\nsys.stdin.readline()\n")
+    monkeypatch.setenv("PATH", f"{programs}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(MeasurementError):
+        with dividervco.Session(bench / "run") as session:
+            session.point(25, True)
+
+
+def test_too_many_levels_fail(bench, monkeypatch):
+    programs = install(bench / "bin")
+    monkeypatch.setenv("PATH", f"{programs}{os.pathsep}{os.environ['PATH']}")
+    with dividervco.Session(bench / "run") as session:
+        with pytest.raises(MeasurementError):
+            session.frequencies(5, [0.0] * (dividervco.SLOTS + 1))

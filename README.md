@@ -72,11 +72,50 @@ The row driver lies outside the macro, and the benches stand for it with `row_dr
 
 While a pixel is deselected, its follower's source node floats up towards the photodiode. When `sel` rises, that node falls to the column and the follower's channel takes its charge from the photodiode, which drops by 75 to 96 mV (`pixel`, schematic, ss_cold to ff_hot). A shutter made with `sel` low never sees that drop while the row's own reset does, so a dark row read 226 codes. With the shutter row selected, both resets of a pixel end with its follower on and one other reset pixel on the column, and the drop cancels in the difference. The two followers share the sink's current until the shutter row is deselected, so the column steps down by about 40 mV at cycle 85 and lies within 3 mV of its final level at cycle 88.5, and the reset level lies about 14 mV lower than that of a pixel reset alone (`pixel`, tt). A threshold difference between the rows that share a pixel's two resets moves its dark level by about 0.15 mV of column swing per mV (`pixel`, tt), a fixed offset for each pair of rows.
 
-## Production trim
+In the column rows the row driver, the shutter's OR gates and the logic's output and input buffers are stand-ins (`spice/bench_drivers.spice`): bridges with the output resistance in both states and the output capacitance of the kit cells that they stand for, with edges and delays matched into each block, and the input buffers' 3.75 fF on `ring_clk` and the phases. `benches/drivers.sp` measures the kit cells at tt against their stand-ins. The pixel and noise benches keep the transistor row driver.
 
-`make trim` runs the production trim at typical on the schematic. It drives two test rows through `vtest` at the nominal code 5, with steps of 21% and 79% of the swing (0.106 V and 0.394 V below 1.07 V, lower level first), and takes the gain from their codes. The bank's units are equal, so the gain at any code follows from that one measurement, and the trim takes the code whose gain lies nearest to 1.0015 times the target. It measures the gain again at that code with two more rows and writes `build/trim/trim_record.json`. Every row prints its column step against the `vtest` step and the current that the tester supplies, and a row whose column step differs from the tester's by more than 5% stops the trim. `--rows-per-level N` averages N rows at each level, which a tester needs and a simulation does not. The bench `column_trimmed` runs the same trim on the whole column at every corner and then converts one mid-scale pixel row at the chosen code (row `convert`).
+## Trim
 
-`make trim` at tt (schematic, 4 rows, 12.5 minutes on two cores), with the earlier nominal code 25 and R_s at 0.5/74 um, read codes 221 and 803 at code 25, chose code 24 and measured 2.000 codes/mV there. It was not run again after the change of R_s.
+Every trim uses one method (`pamvcocolumn/trim.py`): the production trim, the bench `trim` and the trim search of the agreement run. The gain at a code is the slope between 21% and 79% of the swing (0.106 V and 0.394 V). The trim measures it at two codes, with the span over the whole swing at the first, and interpolates between the two measured gains. It takes the code whose interpolated gain error lies nearest to d - 0.4% + s/2, where d is the span's end deficit against the 21%/79% chord and s the step at that code, so that the gain stays within 1% and the span reaches 83 MHz together. It then measures the gain and span again at that code, takes one code's step when the gain lies beyond 1% or the span short of 83 MHz, and reports what it measured at the code that it leaves.
+
+| Trim | Measures | Codes |
+|---|---|---|
+| `make trim` (production) | test rows of the whole column through `vtest`: steps of 0.106 V, 0.394 V and 0.5 V below 1.07 V, lower level first, each its own ngspice process | 0 and 31, because the 79% row saturates above 2.58 codes/mV |
+| bench `trim` and the agreement run | ring frequency on the divider-and-VCO bench at the same levels, in one ngspice session so that a mismatch sample keeps its draw | 0 and 63 |
+
+`make trim` runs the production trim at tt, ss_cold and ff_hot through `signoff sim` (divider, trim bank and VCO extracted) and writes `doc/production_trim.rst`, failures too. Every row prints its column step against the `vtest` step and the current that the tester supplies, and a row whose column step differs from the tester's by more than 5% stops the trim. `--rows-per-level N` averages N rows at each level, which a tester needs and a simulation does not.
+
+## Logic power
+
+The conversion control clocks a flip-flop only at the edges where it can change. The row clock `clk` feeds two clock gates and no flip-flop. `row_clock` runs while a row runs and clocks the three low bits of the row counter, and a second gate passes it to the five upper bits and `row_active` only when one of them changes. `event_clock` runs only at the edges where some other register changes (22 of the 150 edges of a row) and feeds eight gates, one for each register group, each enabled when its group changes or loads. A group gate on `event_clock` sees 22 input edges a row instead of the 150 it would see on `clk`. The ring side is unchanged: `ring_clk` reaches the two prescaler bits only inside the windows, the eight upper bits count the prescaler's carry, and each capture register loads once a strobe.
+
+The estimate counts the energy of every clock edge that reaches a flip-flop or a clock gate, from the typical Liberty `sg13g2_stdcell_typ_1p20V_25C.lib` of the kit (1.2 V, 25 C), and divides the energy of one row by its 3 us. Rows run back to back, and `ring_clk` runs at 150 MHz in both windows, the middle of the ring's target at the reset level plus half the step of a mid-scale row. The edges of a row are those that the logic testbench prints in its line "clock edges in a row". Before is the conversion control before its clocks were gated (commit f6fe093).
+
+| Register group | Flip-flops | Edges a row, before | Edges a row, after | Before (uW) | After (uW) |
+|---|---|---|---|---|---|
+| Row counter | 9 | 150 | 150 (3), 19 (6) | 15.96 | 6.67 |
+| `psel`, `prst`, `drst`, `vco_en`, `valid`, the strobe and the ring counter gates | 13 | 22 | 6 (5), 12 (5), 12 (3) | 3.38 | 1.49 |
+| Test mode and trim | 13 | 22 | 0, and 2 for a trim write | 3.38 | 0.00 |
+| Phase and results | 46 | 8 | 4 (5), 2 (14), 1 (13), 1 (14) | 4.35 | 0.89 |
+| Clock gates of the row clock, 3 before and 11 after | | 450 | 626 | 4.42 | 6.69 |
+| Ring prescaler | 2 | 384 | 384 | 9.08 | 9.08 |
+| Ring upper count | 8 | 96 | 96 | 9.08 | 9.08 |
+| Ring captures | 22 | 4 | 4 | 1.04 | 1.04 |
+| Clock gates of `ring_clk`, 4 | | 450, 450, 36 and 36 | the same | 9.60 | 9.60 |
+| Total | 113 | | | 60.3 | 44.5 |
+
+Where a group has several clocks after the change, the edges of each are given with its number of flip-flops in parentheses. The edges of clock gates are those at their CLK pins, summed over the gates. Each edge is priced as follows, each figure the sum of the rise and fall tables at an input transition of 0.174 ns, which an `sg13g2_lgcp_1` gives when it drives about 40 fF.
+
+| Cell and pin | Liberty table | Energy |
+|---|---|---|
+| `sg13g2_dfrbpq_1`, CLK | internal_power of pin CLK when `D * RESET_B * Q` (no load index), plus 2.77 fF of pin capacitance at 1.2 V | 35.5 fJ a cycle |
+| `sg13g2_lgcp_1`, CLK | internal_power of pin CLK, plus 4.94 fF of pin capacitance | 22.6 fJ a cycle, enabled or not |
+| `sg13g2_lgcp_1`, GCLK | internal_power of pin GCLK related to CLK, at a load of 0.039 pF | 14.2 fJ an enabled cycle |
+| `sg13g2_lgcp_1`, GATE | internal_power of pin GATE, plus 2.30 fF of pin capacitance | 51.6 fJ an enable pulse |
+
+A flip-flop that holds a zero takes 24.9 fJ a cycle, so the flip-flop rows are an upper bound, and the CLK energy moves by less than 2% between transitions of 0.0966 and 0.3294 ns. The enable pulses are counted once a `clk` cycle: 19 for the gate of the upper row count, 6 for the gate of `event_clock`, 26 for the eight group gates and 14 for the four gates of the ring side. The estimate leaves out the combinational cells, the output transitions of flip-flops that change (the same before and after), the clock tree and the wires. Leakage is 0.14 uW for the 755 cells that `make stat` maps (cell_leakage_power of the same Liberty).
+
+The clock energy alone takes 44.5 uW of the logic's 45 uW allowance, and 28.8 uW of it is on the ring side, so nothing is left for the combinational logic or the clock tree. At the present ring's row average of about 107 MHz (86.9 MHz at the reset level and 128.4 MHz in the reset window of a row at swing 0.25, from the rows `ring_reset_frequency` and `vco_span` at tt under Results) the total is 36.6 uW.
 
 ## Layout
 
@@ -162,7 +201,7 @@ The tests build everything from source, draw the cells, run `signoff run` on eve
 make deps test
 ```
 
-`make deps` installs Debian's `make` and `patch` and the Python package with pytest. `.ci/run` runs the same two steps. `make trim` runs the production trim at typical, and `make crossings` (about 23 minutes on 8 cores) rewrites `doc/crossings.rst`.
+`make deps` installs Debian's `make` and `patch` and the Python package with pytest. `.ci/run` runs the same two steps. Outside CI, `make trim` runs the production trim at the three locked corners into `doc/production_trim.rst`, and `make crossings` (about 12 minutes on 8 cores) rewrites `doc/crossings.rst`.
 
 ## Tools
 
@@ -174,7 +213,7 @@ make deps test
 | xschem | netlists of the leaf cells |
 | Magic, Netgen, KLayout | drawn cells, their extraction, LVS and pictures |
 | Yosys with `read_slang` | flip-flop count of the conversion control |
-| Python 3 with NumPy and pytest | measurements, post-processing of benches, the `agreement` bench |
+| Python 3 with NumPy and pytest | measurements, post-processing of benches, the `agreement` and `trim` benches, which drive ngspice in pipe mode |
 | IHP SG13G2 open PDK under `$PDK_ROOT` | device models, standard cells |
 
 ## Layout of the repository
@@ -182,12 +221,12 @@ make deps test
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: `pixel`, `col_sink`, `test_switch`, `level_shifter`, `divider`, `trim_bank`, `vco_bias`, `vi_stage`, `ring_core`, `vco`, `phase_latch` |
-| `spice/` | `column.spice` (the column), `logic.spice` (co-simulation wrapper), bench-side `photodiode.spice` and `row_driver.spice` |
+| `spice/` | `column.spice` (the column), `logic.spice` (co-simulation wrapper), bench-side `photodiode.spice`, `row_driver.spice` and the drivers' stand-ins `bench_drivers.spice` |
 | `benches/` | ngspice decks of the sign-off benches and their shared fixtures |
 | `rtl/`, `verif/` | conversion control and its Icarus testbench |
 | `flow/` | Yosys script of the flip-flop count |
 | `layout/` | Magic Tcl scripts of the drawn cells and the picture script |
-| `pamvcocolumn/` | Python measurements, the production trim, the crossings and the `agreement` and `column_trimmed` benches |
+| `pamvcocolumn/` | Python measurements, the trim, the divider-and-VCO session, the crossings and the `agreement` and `trim` command benches |
 | `tests/` | pytest, its cases and the planted faults |
 | `signoff/` | configuration, the copy of the locked limits, `pending` |
-| `doc/` | design review, design failures, untrimmed gain spread, crossings record, layout pictures |
+| `doc/` | design review, design failures, untrimmed gain spread, crossings and production-trim records, layout pictures |
