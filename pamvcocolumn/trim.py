@@ -389,8 +389,8 @@ def collect(folder, output):
             verdict = f"misses: {problem}"
         lines += [f"   * - {corner}", f"     - {', '.join(str(point['trim_code']) for point in entry['points'])}",
                   f"     - {entry['chosen_code']}", f"     - {entry['gain']:.4f}",
-                  f"     - {entry['gain_error_pct']:+.2f}%", f"     - {entry['span_mhz']:.2f} MHz",
-                  f"     - {entry['deficit_pct']:.2f}%", f"     - {verdict}"]
+                  f"     - {round(entry['gain_error_pct'], 2) + 0.0:+.2f}%", f"     - {entry['span_mhz']:.2f} MHz",
+                  f"     - {round(entry['deficit_pct'], 2) + 0.0:.2f}%", f"     - {verdict}"]
         reports += ["", f"Rows at {corner}:", "", "::", ""]
         reports += [f"   trim code {row['trim_code']:2d}, {row['lower_v']:.3f} V then {row['higher_v']:.3f} V: "
                     f"code {row['code']}" for row in entry["rows"]]
