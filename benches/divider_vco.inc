@@ -31,25 +31,33 @@ ccol col 0 0.5p
 vdrst drst_n 0 pwl(0 0 {treset-50n} 0 {treset-49.9n} {vdd})
 xdrst drst drst_n vdd 0 sg13g2_inv_1
 
-* trim code from static register bits
-vt0 t0_n 0 {vdd*(1-b0)}
-vt1 t1_n 0 {vdd*(1-b1)}
-vt2 t2_n 0 {vdd*(1-b2)}
-vt3 t3_n 0 {vdd*(1-b3)}
-vt4 t4_n 0 {vdd*(1-b4)}
-vt5 t5_n 0 {vdd*(1-b5)}
-xt0 trim0 t0_n vdd 0 sg13g2_inv_1
-xt1 trim1 t1_n vdd 0 sg13g2_inv_1
-xt2 trim2 t2_n vdd 0 sg13g2_inv_1
-xt3 trim3 t3_n vdd 0 sg13g2_inv_1
-xt4 trim4 t4_n vdd 0 sg13g2_inv_1
-xt5 trim5 t5_n vdd 0 sg13g2_inv_1
+* trim code from static register bits, each through an sg13g2_inv_1's output resistance (1717 Ohm high,
+* 970 Ohm low) and capacitance, as benches/drivers.sp measures them at tt
+vt0 t0_src 0 {vdd*b0}
+vt1 t1_src 0 {vdd*b1}
+vt2 t2_src 0 {vdd*b2}
+vt3 t3_src 0 {vdd*b3}
+vt4 t4_src 0 {vdd*b4}
+vt5 t5_src 0 {vdd*b5}
+rt0 t0_src trim0 {970 + 747*b0}
+rt1 t1_src trim1 {970 + 747*b1}
+rt2 t2_src trim2 {970 + 747*b2}
+rt3 t3_src trim3 {970 + 747*b3}
+rt4 t4_src trim4 {970 + 747*b4}
+rt5 t5_src trim5 {970 + 747*b5}
+ct0 trim0 0 1.8f
+ct1 trim1 0 1.8f
+ct2 trim2 0 1.8f
+ct3 trim3 0 1.8f
+ct4 trim4 0 1.8f
+ct5 trim5 0 1.8f
 
 * ring enabled by a real edge, latch idle
 ven en_n 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xen en en_n vdd 0 sg13g2_inv_1
-vstrobe strobe_n 0 {vdd}
-xstrobe strobe strobe_n vdd 0 sg13g2_inv_1
+vstrobe strobe_src 0 0
+rstrobe strobe_src strobe 970
+cstrobe strobe 0 1.8f
 
 iref vdd iref_vco {iref}
 xdiv col vg vbias drst vdd vddpix 0 divider
@@ -65,6 +73,5 @@ cout2 ring2 0 2f
 cout3 ring3 0 2f
 cout4 ring4 0 2f
 
-* the logic's input buffers, as the column loads ring_clk
-xclk1 clk_n ring_clk vdd 0 sg13g2_inv_1
-xclk2 clk_logic clk_n vdd 0 sg13g2_inv_1
+* the logic's input buffer on ring_clk, its input charge over an edge (benches/drivers.sp)
+cclk ring_clk 0 3.75f

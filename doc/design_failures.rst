@@ -303,7 +303,7 @@ With the production trim measuring codes 0 and 63, the 79% test row at code 63 r
 
 Bench drivers as stand-ins
 --------------------------
-The row drivers, shutter gates and the logic's output and input buffers were 94 of the 349 MOS devices of a column row. They are now bridges with the kit cells' output resistance in both states, their own output capacitance, and edges and delays matched into each block, and the input buffers are a 3.75 fF load with 43 ps more delay in the logic's input bridge (``benches/drivers.sp`` measures the kit cells). At tt the pixel row still reads 511, ``convert_typical`` moved from +1.32 to +1.25 LSB and ``power_transistor`` from 104.43 to 104.42 uW, and a row took 286 s against 394 s with both runs side by side (``signoff sim`` bench ``column``, divider, bank and VCO extracted). The stand-ins are measured at tt only.
+The row drivers, shutter gates and the logic's output and input buffers were 94 of the 349 MOS devices of a column row. They are now bridges with the kit cells' output resistance in both states, their own output capacitance, and edges and delays matched into each block, and the input buffers are a 3.75 fF load with 43 ps more delay in the logic's input bridge (``benches/drivers.sp`` measures the kit cells). At tt the pixel row still reads 511, ``convert_typical`` moved from +1.32 to +1.25 LSB and ``power_transistor`` from 104.43 to 104.42 uW, and a row took 286 s against 394 s with both runs side by side (``signoff sim`` bench ``column``, divider, bank and VCO extracted). The stand-ins are measured at tt only. In the divider-and-VCO fixture the static trim bits and the idle strobe come from DC sources through an inverter's output resistance and capacitance, and ``ring_clk`` carries the input buffer's 3.75 fF, which removed 9 of its kit inverters. Bench ``trim`` then read +0.204% against +0.233% at tt, -0.082% against -0.073% at ss_cold and +0.269% against +0.249% at ff_hot, with the same codes (``signoff sim``, extracted core).
 
 Stand-in edges from a linear ramp
 ---------------------------------

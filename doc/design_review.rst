@@ -16,7 +16,7 @@ The plan of the column was reviewed before any design work by reading the requir
      - In test mode the column sink's 8 uA flowed through the test switch, whose on resistance rises with the level, so the column moved about 450 mV for a 500 mV step and the trim read the gain 10 to 16% low.
      - high
      - ``col_sink`` has an enable and is off in test mode, so the test switch carries only charging current.
-     - Every test row of ``make trim`` and ``column_trimmed`` prints the column step against the ``vtest`` step and the current that the tester supplies in the signal window, and the trim rejects a row whose column step differs from the tester's by more than 5%. Row ``convert`` (bench ``column_trimmed``).
+     - Every test row of ``make trim`` prints the column step against the ``vtest`` step and the current that the tester supplies in the signal window, and the trim rejects a row whose column step differs from the tester's by more than 5%. The test row of bench ``column`` prints the sink's current in test mode (row ``test_path_gain``).
    * - R2
      - Two ring-rate counters, a 100 MHz row counter and free-running holding registers came to 188 uW or more for the column, against 160 uW.
      - high
@@ -26,7 +26,7 @@ The plan of the column was reviewed before any design work by reading the requir
      - An open-loop V-to-I stage with I R_s capped at 0.2 V carried only half of the gate swing and bowed the tuning curve by 7 to 19 LSB.
      - high
      - The input transistor sits in a flipped-voltage-follower loop that holds its current, so the degeneration carries nearly all of the gate swing.
-     - Rows ``inl`` and ``vi_stability`` (benches ``tuning`` and ``vi_loop``) at every corner.
+     - Rows ``inl`` and ``vi_stability`` (benches ``agreement`` and ``vi_loop``) at every corner.
    * - R4
      - With C_u/C_in = 0.95% and the nominal design at code 32 the bank reached only -18.4% to +30.4%, and the code 0 to 1 step reached 1.005% at the fast corner.
      - high
@@ -61,7 +61,7 @@ The plan of the column was reviewed before any design work by reading the requir
      - The mid-scale budget took half the INL and 2.3 LSB of trim residual, while the error at mid-scale from a bow is 1.5 times the INL and the trim step alone leaves up to 4.5 LSB, about 11 LSB against 8.
      - high
      - Budget 1.5 times the INL and the full trim step, aim the trimmed gain at -0.3% to +0.6%, and hold the bow's INL below 2 LSB.
-     - Row ``convert`` (bench ``column_trimmed``) at every corner, with the nearest-code rule of D4.
+     - Row ``convert`` (bench ``agreement``) at every corner, with the aim of F2.
    * - S4
      - Two single test rows give the slope to 0.24% rms, so a few percent of columns would be recorded as trimmed above +1%.
      - medium
@@ -70,8 +70,8 @@ The plan of the column was reviewed before any design work by reading the requir
    * - S5
      - INL taken at the nominal code passes where the trimmed code, with a larger gate swing, would miss.
      - medium
-     - ``tuning`` measures the gains at codes 0 and 63 as ``trim`` does, interpolates the corner's own trim code and takes the INL there. vco_fmax comes from a separate transient at code 63 and the top of the swing. The interpolated code can lie one above the code that ``trim`` settles on after its single steps.
-     - Bench ``tuning`` (rows ``inl`` and ``vco_fmax``).
+     - The agreement run trims first, with the same method as ``trim``, and takes the staircase and the INL at the code that its trim leaves. vco_fmax comes from its own bench at code 63 and the largest step of a saturated pixel.
+     - Bench ``agreement`` (row ``inl``) and bench ``fmax`` (row ``vco_fmax``).
    * - C1
      - A dark row read 174 and a near-full-scale row moved the column by only 446.7 mV. The shutter reset ran with ``sel`` low, and when ``sel`` rose for the row the photodiode dropped about 100 mV as the follower's channel formed. The row's own reset, with ``sel`` high, never saw that step, and the soft reset added lag.
      - high
@@ -125,8 +125,8 @@ The plan of the column was reviewed before any design work by reading the requir
    * - D4
      - The mid-scale budget had lost the fix of S3.
      - medium
-     - The trim takes the code whose gain lies nearest to 1.0015 times the target, in ``trim``, ``tuning``, ``make trim`` and ``column_trimmed``.
-     - Row ``convert`` (bench ``column_trimmed``) at every corner, and the tests of ``make trim``.
+     - The trim took the code whose gain lay nearest to 1.0015 times the target. It now aims at d - 0.4% + s/2 (F2) in every trim.
+     - Row ``convert`` (bench ``agreement``) at every corner, and the tests of ``make trim``.
    * - D5
      - A regulated ring rail or a buffered replica would be a feedback circuit without a stability or start-up row.
      - medium
