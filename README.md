@@ -130,24 +130,35 @@ The divider, the trim bank, the V-to-I stage and the VCO are drawn by short Magi
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone (8 cores, 23 December 2026, commit 3296fd2), from the `signoff run` of `signoff/pamvcocolumn.toml`, unless its row names another run. The divider, the trim bank and the VCO are extracted from their layouts (capacitance only), and every other cell is its schematic (xschem netlists with junction areas). The corners are tt (1.2 V, 3.3 V pixel supply, 27 C), ss_cold (1.08 V, 3.15 V, -20 C, resistors and capacitors at wcs) and ff_hot (1.32 V, 3.45 V, 85 C, bcs). Nothing here comes from the Python model, which is not built yet. Every miss is listed in `signoff/pending`.
+Every figure below comes from one whole `.ci/run` on a clean clone (8 cores, 23 December 2026, commit ef0b502), from the `signoff run` of `signoff/pamvcocolumn.toml`, unless its row names another run. The divider, the trim bank and the VCO are extracted from their layouts (capacitance only), and every other cell is its schematic (xschem netlists with junction areas). The corners are tt (1.2 V, 3.3 V pixel supply, 27 C), ss_cold (1.08 V, 3.15 V, -20 C, resistors and capacitors at wcs) and ff_hot (1.32 V, 3.45 V, 85 C, bcs). Nothing here comes from the Python model, which is not built yet. Every miss is listed in `signoff/pending`.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| gain_error, after the trim search | +-1% | +0.23% (code 5) | +0.45% (code 59) | +0.25% (code 15) | `trim` |
-| gain_mismatch, 20 fixed-seed samples | +-1% | -0.06% to +0.60% | | | `trim` |
-| trim_step | <= 1% | 0.97% | 0.79% | 0.90% | `trim_step` |
-| trim_coverage | >= 0% | 3.67% | 2.48% | 11.52% | `trim` |
-| vco_span at the trimmed code | >= 83 MHz | 83.08 MHz | 83.69 MHz | 83.26 MHz | `trim` |
-| inl at the corner's own trim code | <= 5 LSB (stretch 2) | 2.07 LSB | 12.24 LSB | 10.65 LSB | `tuning` |
-| vco_fmax at -20 C and 85 C | <= 500 MHz | 395.0 to 412.4 MHz | 257.1 to 285.4 MHz | 454.3 to 459.0 MHz | `fmax` |
-| vi_stability, reset level and top of the swing | >= 60 deg | 84.8 to 86.7 deg | 83.4 to 85.8 deg | 86.1 to 87.9 deg | `vi_loop` |
+| gain_error, after the trim search | +-1% | +0.20% (code 5) | -0.08% (code 58) | +0.27% (code 15) | `trim` |
+| gain_mismatch, 20 fixed-seed samples | +-1% | +0.19% to +0.92% | | | `trim` |
+| vco_span_mismatch, 20 fixed-seed samples | >= 83 MHz | 83.04 to 83.69 MHz | | | `trim` |
+| trim_step, codes 0, 1 and 2 | <= 1% | 0.83% | 0.80% | 0.91% | `trim_step` |
+| trim_coverage | >= 0% | 3.68% | 2.48% | 11.51% | `trim` |
+| vco_span at the trimmed code | >= 83 MHz | 83.09 MHz | 83.26 MHz | 83.30 MHz | `trim` |
+| inl at the corner's own trim code | <= 5 LSB (stretch 2) | 2.08 LSB | 12.07 LSB | 10.66 LSB | `agreement` |
+| vco_fmax at -20 C and 85 C | <= 500 MHz | 395.0 to 412.5 MHz | 257.1 to 285.4 MHz | 454.2 to 458.8 MHz | `fmax` |
+| vi_stability, reset level and top of the swing | >= 60 deg | 84.8 to 86.7 deg | 83.4 to 85.8 deg | 86.1 to 87.8 deg | `vi_loop` |
 | vco_startup | <= 200 ns | 90.9 ns | 90.6 ns | 96.8 ns | `vco_start` |
 | read_noise, estimate from .noise without the ring's jitter, all at 85 C | <= 500 uV (stretch 350) | 384.2 uV at 85 C | 404.8 uV at 85 C | 363.3 uV at 85 C | `noise` |
-| power_transistor, both supplies over one row at swing 0.25 | <= 160 uW | 104.4 uW | | | `column` |
-| convert_typical, mid-scale row at the nominal code 5 | +-25 LSB | +1.32 LSB | | | `column` |
-| convert, mid-scale row after the production trim | +-8 LSB | +1.32 LSB (code 5, read 511) | +12.93 LSB (code 56, read 522) | -11.35 LSB (code 17, read 498) | `column_trimmed` |
-| model_agreement, straight-line stand-in for the model | +-4 LSB | -3.96 to +2.10 LSB | +2.07 to +10.78 LSB | -16.12 to +3.05 LSB | `agreement` |
+| power_transistor, both supplies over the pixel row at swing 0.25 | <= 160 uW | 104.4 uW | | | `column` |
+| convert_typical, mid-scale row at the nominal code 5 | +-25 LSB | +1.25 LSB | | | `column` |
+| convert, mid-scale row at the corner's trim code | +-8 LSB | +1.25 LSB (read 511) | +19.82 LSB (read 529) | -18.36 LSB (read 491) | `agreement` |
+| model_agreement, straight-line stand-in for the model | +-4 LSB | +3.01 LSB | +20.23 LSB | -19.70 LSB | `agreement` |
+
+The agreement run trims each corner, takes the staircase at the code that its trim leaves, and converts three pixel rows there. Its rows read as follows (code, column swing and error against the straight line through the gain measured at that code):
+
+| Corner | Dark | Mid-scale | Near full scale |
+|---|---|---|---|
+| tt, code 5 | 11 (-0.01 mV, +3.01) | 511 (250.88 mV, +0.22) | 955 (473.93 mV, -2.79) |
+| ss_cold, code 58 | 9 (-0.02 mV, +1.03) | 529 (250.59 mV, +20.23) | 959 (473.53 mV, +4.71) |
+| ff_hot, code 15 | 11 (-0.02 mV, +3.05) | 491 (250.68 mV, -19.70) | 952 (473.34 mV, -5.22) |
+
+At ss_cold and ff_hot the mid-scale miss is the bow of the first ring's tuning curve, about 1.6 times its INL, in opposite directions at the two corners. The dark rows read 1 to 3 codes above the pedestal, part of which comes from the loop bias's recovery after the ring's enable (design failure "Loop bias after the ring's enable").
 
 The project's own rows, from the same run:
 
@@ -156,36 +167,37 @@ The project's own rows, from the same run:
 | pixel_lag, reset level after a full-scale frame against a dark one | +-0.5 mV | 0 mV | 0 mV | 0 mV | `pixel` |
 | pixel_dark, column swing of a dark pixel | +-2 mV | 0.01 mV | 0.004 mV | 0.01 mV | `pixel` |
 | sink_headroom, full-scale column above 0.45 V | >= 0 | 108.6 mV | 41.0 mV | 182.3 mV | `pixel` |
-| follower_gain | >= 0.8 | 0.837 | 0.835 | 0.838 | `pixel` |
+| follower_gain | >= 0.8 | 0.837 | 0.834 | 0.838 | `pixel` |
+| test_path_gain, test-mode row at the nominal code | 1.98 to 2.02 codes/mV | 1.9975 (code 795 for 394.0 mV) | | | `column` |
 | replica_impedance at 100 kHz | <= 20 kOhm | 11.2 kOhm | 11.7 kOhm | 10.8 kOhm | `ring` |
 | ring_supply, code moved per mV of `vdd` | +-0.2 LSB/mV | -0.86 | +0.45 | -0.67 | `ring` |
 | ring_inl, frequency against stage current | <= 1.5 LSB | 1.61 LSB | 9.52 LSB | 8.65 LSB | `ring` |
 | ring_reset_frequency | 100 to 160 MHz | 86.9 MHz | 76.1 MHz | 77.8 MHz | `ring` |
 
-The drawn cells pass their own configurations in the same run: the divider (ratio within 1% of the schematic's, DRC and LVS clean, and the planted fault `layout_divider_swap` caught by LVS and by the ratio row), the trim bank (largest step at a carry at most 0.90% of a C_in of 22 kit units), the V-to-I stage, and the VCO (ring span for a 0.19 V step at least 83 MHz). The planted fault `pixel_soft_reset` fails `pixel_lag`, as it must.
+In the test row the column stepped 394.0 mV for the tester's 394.0 mV, and the sink's output cascode carried 0.03 nA with the sink off. The drawn cells pass their own configurations in the same run: the divider (ratio within 1% of the schematic's, DRC and LVS clean, and the planted fault `layout_divider_swap` caught by LVS and by the ratio row), the trim bank (largest step at a carry at most 0.90% of a C_in of 22 kit units), the V-to-I stage, and the VCO (ring span for a 0.19 V step at least 83 MHz). The planted fault `pixel_soft_reset` fails `pixel_lag`, as it must.
 
-The divider's C_in holds 22 units and C_g 52, and R_s is 0.5/62 um in the stage and in the replica, so every corner trims inside the bank: the untrimmed gain at code 0 was 1.927, 1.393 and 1.770 codes/mV at tt, ss_cold and ff_hot (`signoff sim` bench `trim` before the run, same netlists). The nominal code is 5, the code that tt chooses. `make crossings` adds six crossings of the ranges and the drift of a trim made at 27 C, in `doc/crossings.rst`, recorded before the VCO was extracted and R_s changed. The spread by its parts is in `doc/gain_spread.rst`.
+The span's end deficit d, which the trim measures at code 0, read 0.50%, 0.01% and 0.30% at the trimmed codes of tt, ss_cold and ff_hot. A settled staircase gives 0.29%, -0.16% and 0.11%, carried by the tuning curve's cubic term, and the rest comes from the loop bias's recovery after the ring's enable and from the settling of the fall to the reset level (design failure "End deficit of the span", hand runs of `signoff sim` on the extracted core).
 
-Rows of the whole column outside CI, from earlier designs (schematic VCO, R_s at 0.5/74 um, nominal code 25, extracted divider of 20 and 48 units and extracted bank), not run again: `make column` at tt at the 100 ps step read a dark row as 10 against the pedestal of 8 (column swing -0.06 mV), a row at swing 0.25 as 512 and a row at 0.475 as 960 (473.9 mV, no clipping). With the replica at 1:4, dark rows read 10 at ss_cold and ff_hot (column swing -0.05 and +0.08 mV), and rows at 0.475 read 717 and 833 at the nominal code, untrimmed, with 0.71 and 1.09 mV between `vg` and `vbias` when `drst` fell (`signoff sim ... column --at swing=0,0.475`).
+`make trim` (production trim through the test input, whole column, divider, bank and VCO extracted, run before the last change of the divider-and-VCO fixture, which it does not use) chose codes 5, 58 and 15 at tt, ss_cold and ff_hot and measured 2.000, 1.997 and 2.000 codes/mV there, with spans of 83.17, 83.25 and 83.42 MHz. At ss_cold its check at code 57 missed and it stepped to 58 (`doc/production_trim.rst`). `make crossings` (`doc/crossings.rst`, same core, run before the fixture's stand-ins and its present level timing) meets every block row at the six crossings, trims inside the bank wherever the bank reaches the target, and finds the gain at code 0 already 17.7% and 4.4% above the target at ff_hot_low and tt_low_bcs, where the first ring's gain follows 1/vdd. A trim made at 27 C moves the gain by -1.99% at -20 C and +0.39% at 85 C at the same code. The spread by its parts is in `doc/gain_spread.rst`.
 
 ### Run time
 
-The whole `.ci/run` took 77.3 minutes of wall time on a clean clone with 8 cores, against the aim of 45 minutes. Each bench's core-minutes below add up the run time of every ngspice process of the bench in that run, on a machine with every core busy (606 core-minutes in all).
+The whole `.ci/run` took 24.5 minutes of wall time on a clean clone with 8 cores. Each bench's core-minutes below add up the CPU time of every ngspice process of the bench in that run, sampled every 5 s, on a machine with every core busy, 170.6 core-minutes in all. The layout tools, Yosys, Icarus and Python are not counted. One one-row transient of the whole column (the agreement run's rows) took 5.2 to 5.6 minutes, 5.44 minutes in the median, so the run took 31.4 rows of CPU time against the budget of 20.
 
-| Bench | Runs | Minutes per run | Core-minutes |
-|---|---|---|---|
-| `column_trimmed` (two test rows in parallel, then one pixel row) | 3 | 57.1 to 59.8 | 176 |
-| `agreement` (block run and one row) | 9 | 14.3 to 23.6 | 168 |
-| `trim` (two codes, then a check that also takes the span) | 23 | 4.6 to 6.0 | 121 |
-| `trim_step` (eleven codes) | 3 | 18.5 to 21.6 | 61 |
-| `tuning` | 3 | 10.5 to 10.7 | 32 |
-| `column` (one row) | 1 | 21.2 | 21 |
-| `fmax` | 6 | 1.5 to 2.0 | 10 |
-| `ring` | 3 | 3.2 to 3.3 | 10 |
-| `vco_start` | 3 | 2.0 to 2.1 | 6 |
-| `pixel`, `noise`, `vi_loop` | 9 | under 0.3 | 1 |
+| Bench | Runs | Minutes per run | Core-minutes | Rows |
+|---|---|---|---|---|
+| `trim` (codes 0 and 63, then the check, one session a run) | 23 | 2.8 to 3.4 | 71.3 | 13.1 |
+| `agreement`: three rows | 9 | 5.2 to 5.6 | 48.8 | 9.0 |
+| `agreement`: trim search and staircase | 3 | 6.3 to 6.7 | 19.5 | 3.6 |
+| `column` (pixel row, then test row) | 1 | 10.5 | 10.5 | 1.9 |
+| `trim_step` (codes 0, 1 and 2) | 3 | 1.8 to 1.9 | 5.4 | 1.0 |
+| `ring` | 3 | 1.6 to 1.8 | 5.0 | 0.9 |
+| `fmax` | 6 | 0.6 to 0.7 | 3.7 | 0.7 |
+| `vco_cell` (VCO's own configuration) | 3 | 0.8 to 1.1 | 2.9 | 0.5 |
+| `vco_start` | 3 | 0.9 to 1.0 | 2.7 | 0.5 |
+| `pixel`, `pixel_soft_reset`, `noise`, `vi_loop`, the other drawn cells | 14 | under 0.2 | 0.7 | 0.1 |
 
-Against the run before (74.5 minutes, 591 core-minutes), the column rows rose from 335 to 365 core-minutes. The logic's output drivers and the shutter's OR gates are kit cells again, so the blocks see a real driver's impedance, and the VCO is extracted; the two changes were not timed apart. A row's time goes into the PSP models of its transistors at every time point, so a one-row transient takes about 10 minutes on a lightly loaded core against the 4 minutes that the CPU budget assumes (design failure "Run time of a row at 50 ps").
+Against the run of commit 3296fd2 (77.3 minutes, 606 core-minutes on another machine, 21.2 minutes a row), the row now holds 255 MOS devices instead of 349, the block benches load the ring with stand-ins of the bench's inverters, `trim_step` measures three codes instead of eleven, and `column_trimmed` and `tuning` are gone. A row became cheaper than the block benches, so the count in rows went from 29 to 31. The trim bench alone takes 13 rows: 23 runs of ten levels of 270 ns on about 170 devices, and the level cannot be shortened while the loop bias still recovers after the ring's enable (design failure "Settling after a fall to the reset level").
 
 ## Fresh machine
 
