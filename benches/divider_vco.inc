@@ -1,12 +1,18 @@
 * divider, trim bank, replica bias, VCO and phase latch, driven as the column drives them
 
 .param code=5 iref=0.5u base=0.95
-* every frequency is eight ring cycles inside one dwell, so the ring must run above about 67 MHz;
-* a slower ring fails the measure instead of reading into the next level. The settle time is set by
-* a fall to the reset level, the slowest step of the V-to-I loop
-.param treset=150n settle=120n dwell=150n cycles=8
+* every frequency is eight ring cycles inside one window, so the ring must run above about 67 MHz in a deck's
+* uniform slots; a slower ring fails the measure instead of reading into the next level. A deck's slots settle
+* for a fall to the reset level, the slowest step of the V-to-I loop; the Python session drives rising levels
+* only, which settle within 0.6e-4 of the ring frequency in 80 ns at tt (rise), and sizes each slot's window
+* from the ring's frequency
+.param treset=120n settle=120n rise=85n dwell=150n cycles=8
 .param step={settle+dwell}
-.param lv0=0 lv1=0.106 lv2=0.394 lv3=0.5 lv4=0.5 lv5=0.5 lv6=0.5 lv7=0.5 lv8=0.5 lv9=0.5 lv10=0.5
+* slot k starts at s<k> and holds lv<k> above base; the defaults are uniform slots of settle + dwell
+.param lv0=0 lv1=0.106 lv2=0.394 lv3=0.5 lv4=0.5 lv5=0.5 lv6=0.5 lv7=0.5 lv8=0.5 lv9=0.5 lv10=0.5 lv11=0.5 lv12=0.5
+.param s1={treset+1*step} s2={treset+2*step} s3={treset+3*step} s4={treset+4*step} s5={treset+5*step}
+.param s6={treset+6*step} s7={treset+7*step} s8={treset+8*step} s9={treset+9*step} s10={treset+10*step}
+.param s11={treset+11*step} s12={treset+12*step}
 .param b0={floor(code/1)-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}
 .param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)-2*floor(code/16)}
 .param b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
@@ -15,13 +21,20 @@ vvdd vdd 0 {vdd}
 vvddpix vddpix 0 {vddpix}
 vhalf half 0 {vdd/2}
 
-* column levels above the reset level: slot k starts at treset + k step and holds lv<k> above base
+* column levels above the reset level: slot k starts at s<k> (s0 = treset) and holds lv<k> above base
 vcol col_src 0 pwl(0 {base} {treset-1n} {base} {treset} {base+lv0}
-+ {treset+1*step} {base+lv0} {treset+1*step+1n} {base+lv1} {treset+2*step} {base+lv1} {treset+2*step+1n} {base+lv2}
-+ {treset+3*step} {base+lv2} {treset+3*step+1n} {base+lv3} {treset+4*step} {base+lv3} {treset+4*step+1n} {base+lv4}
-+ {treset+5*step} {base+lv4} {treset+5*step+1n} {base+lv5} {treset+6*step} {base+lv5} {treset+6*step+1n} {base+lv6}
-+ {treset+7*step} {base+lv6} {treset+7*step+1n} {base+lv7} {treset+8*step} {base+lv7} {treset+8*step+1n} {base+lv8}
-+ {treset+9*step} {base+lv8} {treset+9*step+1n} {base+lv9} {treset+10*step} {base+lv9} {treset+10*step+1n} {base+lv10})
++ {s1} {base+lv0} {s1+1n} {base+lv1}
++ {s2} {base+lv1} {s2+1n} {base+lv2}
++ {s3} {base+lv2} {s3+1n} {base+lv3}
++ {s4} {base+lv3} {s4+1n} {base+lv4}
++ {s5} {base+lv4} {s5+1n} {base+lv5}
++ {s6} {base+lv5} {s6+1n} {base+lv6}
++ {s7} {base+lv6} {s7+1n} {base+lv7}
++ {s8} {base+lv7} {s8+1n} {base+lv8}
++ {s9} {base+lv8} {s9+1n} {base+lv9}
++ {s10} {base+lv9} {s10+1n} {base+lv10}
++ {s11} {base+lv10} {s11+1n} {base+lv11}
++ {s12} {base+lv11} {s12+1n} {base+lv12})
 
 * pixel source follower's output impedance (about 1/gm at 8 uA) and a share of the column wire
 rcol col_src col 4k
@@ -52,8 +65,12 @@ ct3 trim3 0 1.8f
 ct4 trim4 0 1.8f
 ct5 trim5 0 1.8f
 
-* ring enabled by a real edge, latch idle
-ven en_n 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+* the ring enabled since long before: at the operating point the core stalls at mid-rail, and a 1 ns low pulse
+* on en resets its first node and starts it while the V-to-I loop stays near its own operating point. An enable
+* from reset kicks vbp by 2.3 to 2.7 mV through the loop bias device's channel charge, and vbp recovers with
+* a time constant of 0.6 to 0.75 us; every row of the column carries that kick the same way, as a pedestal,
+* so the gain is the settled curve's, which this start gives within 0.03 mV of vbp
+ven en_n 0 pwl(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0)
 xen en en_n vdd 0 sg13g2_inv_1
 vstrobe strobe_src 0 0
 rstrobe strobe_src strobe 970

@@ -333,6 +333,8 @@ Loop bias after the ring's enable
 ---------------------------------
 On the divider-and-VCO bench the first levels read slow: 0.41% at 0.106 V and 0.19% at 0.394 V at tt against the same levels late in a 5 us transient. ``vbp`` falls by 2.3 to 2.7 mV when the ring is enabled and recovers with a time constant of about 0.6 us at every corner, while ``vg`` stays within 0.01 mV. The ring carries the tail as an offset common to every level, about -0.7 MHz at the enable at tt, so a gain taken from two levels 270 ns apart reads 0.30%, 0.23% and 0.17% above the settled curve at tt, ss_cold and ff_hot. A hold of 2.25 us at the reset level after the enable, with ``drst`` released at 100 ns, brought gain and span within 0.025% of the settled curve at tt and ss_cold, but it triples every transient. Releasing ``drst`` at the end of such a hold moved the gain by a further 0.22% at ss_cold, because ``vg`` then freezes at the settled ``vbias`` instead of the kicked one. In the column the same tail falls on the signal window more than on the reset window. The fix belongs in the bias (a stiffer or buffered ``vbp``) and is open.
 
+The kick comes from the loop bias device of the V-to-I stage: with ``vbp`` of the stage fed from an ideal copy of ``vbp`` the tail was gone (hand run at tt, schematic bias). While the ring is off, ``en`` pulls the loop's ``drive`` node to vdd, and the bias device, 1/8 um, sits in triode; at the enable it enters saturation and its gate charge changes by about a third of its channel charge, some 5 fC on the 2 pF of ``vbp`` (most of it the replica's 32/8 um gate). Every row of the column takes the same kick at the same time, so it adds a pedestal and no gain. The divider-and-VCO bench now starts the ring as if it had been enabled long before: at the operating point ``en`` is high and the core stalls at mid-rail, and a 1 ns low pulse on ``en`` resets its first node and starts it. ``vbp`` then stays within 0.03 mV and the ring's frequency is flat within 0.02e-4 from 300 ns to 1 us at tt. The block benches read the settled curve: d is 0.30%, -0.15% and 0.09% at tt, ss_cold and ff_hot (bench ``trim``, signoff sim at three corners, extracted core), and the tuning-curve INL at tt fell from 2.08 to 1.07 LSB (bench ``agreement`` at tt). The column still carries the kick, as a pedestal.
+
 Crossing misplaced by meas
 --------------------------
 In bench ``trim_step`` at tt and code 15, ``meas ... when v(ring_clk)=v(half) rise=1 td=520n`` returned 519.964 ns for an edge that crosses vdd/2 at 520.027 ns in the same waveform. The gain at code 15 read 0.29% low, and the step from 15 to 16 read 0.966%, the figure of ``trim_step`` at tt in the last whole run. From the waveform that step is 0.66%. A window whose first edge falls within a time step of its opening can be hit, roughly one window in 150 to 250 at these frequencies. ``trim_step``, ``fmax`` and the trim's session count from the second rising edge after the window opens. Bench ``ring`` still counts from the first.
@@ -340,6 +342,10 @@ In bench ``trim_step`` at tt and code 15, ``meas ... when v(ring_clk)=v(half) ri
 Settling after a fall to the reset level
 ----------------------------------------
 The span's level at 0 follows a fall of 0.394 V. With ``vbp`` settled, the ring read 33e-4 high 100 ns after that fall at tt and 122e-4 at ff_hot, against under 2e-4 after a rise at tt and ss_cold. A settle of 100 ns left the span 0.021% low at tt and 0.12% low at ff_hot. The fixture now settles for 120 ns and counts eight cycles in 150 ns, the same slot of 270 ns, which leaves 0.03% at ff_hot. With eight cycles and a 100 ns settle a rising level is within 0.015% at every corner, six cycles scatter by up to 0.02%, and no shorter slot holds 0.02% while the loop bias still recovers.
+
+Shorter slots once the loop bias is settled
+-------------------------------------------
+With the ring started as above, a rising level of 0.106 V settles within 0.6e-4 of the ring's frequency 80 ns after its step and a level that stays needs no settle at all (hand runs at tt with slots of 500 ns). The trim's session therefore drives its levels in rising order (0, 0.106, 0.394 and 0.5 V), settles 85 ns after each step and sizes each window to 10.5 periods of a lower bound of the ring's frequency: a floor of 67 MHz + 110 MHz/V before anything is measured, then 0.97 times the frequency measured at a lower code, since every code runs the same ring at the reset level and a higher code has the higher gain. Against slots with a 250 ns settle and 16 cycles the gain differs by 0.002%, 0.005% and 0.001% and the span by at most 0.008% at tt, ss_cold and ff_hot (hand runs on the corners' extracted netlists). A trim search took 109 to 114 s instead of 178 s (signoff sim of bench ``trim``), and the agreement run's trim search with its staircase 193 s instead of about 390 s, because the staircase now runs in the transient of each code that the search checks.
 
 End deficit of the span
 -----------------------

@@ -1,7 +1,8 @@
 """Whole column against its prediction at the corner's own trim code.
 
-The trim search and the tuning-curve staircase run on the divider-and-VCO bench in one session. A level is
-predicted by the straight line through the gain measured at the trimmed code, until the model replaces it:
+The trim search and the tuning-curve staircase run on the divider-and-VCO bench in one session: every code that
+the search checks carries the whole staircase in its transient, so the chosen code's staircase is measured with
+its check. A level is predicted by the straight line through the gain measured at the trimmed code, until the model replaces it:
 
     code = 8 + g x swing_mv
 
@@ -51,14 +52,18 @@ def main():
     started = time.monotonic()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
-    # trim search and staircase at the chosen code
+    # trim search, with the staircase in the transient of each checked code
     with dividervco.Session(folder) as session:
-        result = trim.search(session.point)
+        def checked(code, ends):
+            return session.point(code, ends, dividervco.STAIRCASE_V if ends and session.transients else ())
+
+        result = trim.search(checked)
         for name, value in trim.figures(result).items():
             say(name, value)
         code, gain = result.chosen.code, result.chosen.gain
-        levels = dividervco.STAIRCASE_V
-        frequencies = session.frequencies(code, levels)
+        found = session.found[code]
+    levels = dividervco.STAIRCASE_V
+    frequencies = [found[round(level, 6)] for level in levels]
     with open(folder / "staircase.txt", "w") as record:
         record.writelines(f"{level:.4f} {frequency:.9g}\n" for level, frequency in zip(levels, frequencies))
     say("inl_lsb", measure.inl_lsb(levels, frequencies))

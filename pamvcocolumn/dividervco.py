@@ -1,9 +1,16 @@
 """The divider-and-VCO bench driven from Python, one ngspice session a run.
 
 A mismatch sample keeps its draw across alterparam and reset inside one ngspice process, so every transient
-of a trim search runs in the same session. The column node holds the reset level for treset and then steps
-through slots of settle + dwell; a level's frequency is taken over `cycles` ring cycles from the second rising
-edge of ring_clk after the slot's settle, because meas misplaces a crossing that lies within one time step of td.
+of a trim search runs in the same session. The column node holds the reset level for treset and then rises
+through its levels, one slot each. A slot settles for `rise` after a step (none when the level stays) and then
+holds a window of cycles + 2.5 ring periods; a level's frequency is taken over `cycles` ring cycles from the
+second rising edge of ring_clk in the window, because meas misplaces a crossing that lies within one time step
+of td. The period comes from a lower bound of the ring's frequency at that level:
+
+    f_low(level) = F_FLOOR + SLOPE_FLOOR x level                 before anything is measured
+    f_low(level) = MARGIN x f(level) at a lower or equal code     interpolated between the levels measured there
+
+since at the reset level every code runs the same ring, and above it a higher code has the higher gain.
 """
 
 import re
@@ -15,23 +22,30 @@ from .measure import MeasurementError
 from .trim import Point
 
 INCLUDE = spicerun.ROOT / "benches" / "divider_vco.inc"
-SLOTS = 11
+SLOTS = 13
 STEP_LIMIT = "50p"
+# a point's levels in rising order: the ends of the swing and its 21% and 79% points
+POINT_LEVELS_V = (0.0, 0.106, 0.394, 0.5)
 GAIN_LEVELS_V = (0.106, 0.394)
-END_LEVELS_V = (0.0, 0.5)
-STAIRCASE_V = tuple(index * 0.05 for index in range(SLOTS))
+STAIRCASE_V = tuple(index * 0.05 for index in range(11))
+# the slowest ring that the bench still measures: the reset-level floor of the ring and a gain of 1.3 codes/mV,
+# below the least gain of code 0 at any corner
+F_FLOOR = 67e6
+SLOPE_FLOOR = 110e6
+MARGIN = 0.97
+EXTRA_PERIODS = 2.5
 _SECONDS = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
 def timing(text=None):
-    """treset, settle, dwell in seconds and the cycle count, from the bench's .param line."""
+    """treset and the settle after a rising step in seconds, and the cycle count, from the bench's .param line."""
     text = INCLUDE.read_text() if text is None else text
     line = re.search(r"^\.param\s+treset=.*$", text, re.M)
     if not line:
         raise MeasurementError(f"{INCLUDE.name} has no .param line with treset")
     values = dict(re.findall(r"(\w+)=(\S+)", line[0]))
     found = {}
-    for name in ("treset", "settle", "dwell"):
+    for name in ("treset", "rise"):
         match = re.fullmatch(r"([0-9.]+)([munp]?)", values.get(name, ""))
         if not match:
             raise MeasurementError(f"{INCLUDE.name}: {name} is not a time in its .param line")
@@ -39,7 +53,30 @@ def timing(text=None):
     cycles = values.get("cycles", "10")
     if not cycles.isdigit() or int(cycles) < 2:
         raise MeasurementError(f"{INCLUDE.name}: cycles={cycles} is not a count")
-    return found["treset"], found["settle"], found["dwell"], int(cycles)
+    return found["treset"], found["rise"], int(cycles)
+
+
+def interpolated(points, level):
+    """Piecewise-linear value at level through (level, value) points, held flat beyond their ends."""
+    points = sorted(points)
+    if level <= points[0][0]:
+        return points[0][1]
+    for (low, low_value), (high, high_value) in zip(points, points[1:]):
+        if level <= high:
+            return low_value + (level - low) * (high_value - low_value) / (high - low)
+    return points[-1][1]
+
+
+def slots(levels, treset, rise, cycles, lower_bound):
+    """Start of each slot and of its counting window, and the transient's end, in seconds."""
+    starts, windows, previous, now = [], [], 0.0, treset
+    for level in levels:
+        settle = rise if level != previous else 0.0
+        starts.append(now)
+        windows.append(now + settle)
+        now += settle + (cycles + EXTRA_PERIODS) / lower_bound(level)
+        previous = level
+    return starts, windows, now
 
 
 class Session:
@@ -48,7 +85,9 @@ class Session:
     def __init__(self, folder, name="divider_vco"):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.treset, self.settle, self.dwell, self.cycles = timing()
+        self.treset, self.rise, self.cycles = timing()
+        self.measured = None
+        self.found = {}
         deck = spicerun.deck("divider and VCO", [INCLUDE, ".option method=trap reltol=1e-3"], self.folder)
         (self.folder / f"{name}.sp").write_text(deck)
         self.log = open(self.folder / f"{name}.log", "w")
@@ -78,39 +117,57 @@ class Session:
             raise MeasurementError(f"ngspice failed; see {self.log.name}")
         return text
 
+    def lower_bound(self, code):
+        """A lower bound of the ring's frequency at a level, for a transient at this code."""
+        if self.measured and self.measured[0] <= code:
+            points = self.measured[1]
+            return lambda level: MARGIN * interpolated(points, level)
+        return lambda level: F_FLOOR + SLOPE_FLOOR * level
+
     def frequencies(self, code, levels):
         """Ring frequency at each column level above the reset level, in one transient at one trim code."""
+        levels = list(levels)
         if not 0 < len(levels) <= SLOTS:
             raise MeasurementError(f"{len(levels)} levels do not fit the bench's {SLOTS} slots")
-        step = self.settle + self.dwell
+        if levels[0] < 0 or any(high < low for low, high in zip(levels, levels[1:])):
+            raise MeasurementError(f"levels {levels} do not rise from the reset level")
+        starts, windows, end = slots(levels, self.treset, self.rise, self.cycles, self.lower_bound(code))
         lines = [f"alterparam code = {code}"]
         lines += [f"alterparam lv{slot} = {level:.6g}" for slot, level in enumerate(levels)]
-        lines += ["reset", f"tran {STEP_LIMIT} {self.treset + len(levels) * step:.6g} 0 {STEP_LIMIT}"]
+        lines += [f"alterparam s{slot} = {start:.6g}" for slot, start in enumerate(starts) if slot]
+        lines += [f"alterparam s{slot} = {end + slot * 2e-9:.6g}" for slot in range(len(levels), SLOTS)]
+        lines += ["reset", f"tran {STEP_LIMIT} {end:.6g} 0 {STEP_LIMIT}"]
         self.transients += 1
         names = []
-        for slot in range(len(levels)):
-            start = self.treset + slot * step + self.settle
-            end = self.treset + (slot + 1) * step
+        for slot, (start, close) in enumerate(zip(windows, starts[1:] + [end])):
             first, last = f"first{self.transients}_{slot}", f"last{self.transients}_{slot}"
             lines += [f"meas tran {first} when v(ring_clk)=v(half) rise=2 td={start:.6g}",
                       f"meas tran {last} when v(ring_clk)=v(half) rise={self.cycles + 2} td={start:.6g} "
-                      f"to={end:.6g}"]
+                      f"to={close:.6g}"]
             names.append((first, last))
         lines.append("print " + " ".join(name for pair in names for name in pair))
         values = spicerun.printed(self.command(lines))
         try:
-            return [self.cycles / (values[last] - values[first]) for first, last in names]
+            found = [self.cycles / (values[last] - values[first]) for first, last in names]
         except KeyError as missing:
             raise MeasurementError(f"no ring edges for {missing} at trim code {code}; see {self.log.name}") from None
         except ZeroDivisionError:
             raise MeasurementError(f"no ring cycles at trim code {code}") from None
+        if len(levels) > 1 and (self.measured is None or code <= self.measured[0]):
+            self.measured = (code, list(zip(levels, found)))
+        return found
 
-    def point(self, code, ends):
-        """Gain between 21% and 79% of the swing and, with ends, the span over the whole swing."""
-        levels = GAIN_LEVELS_V + (END_LEVELS_V if ends else ())
-        found = self.frequencies(code, levels)
-        gain = measure.gain_codes_per_mv(levels[0], found[0], levels[1], found[1])
-        span = (found[3] - found[2]) / measure.lsb_hz() if ends else None
+    def point(self, code, ends, extra=()):
+        """Gain between 21% and 79% of the swing and, with ends, the span over the whole swing.
+
+        Extra levels run in the same transient, and every level's frequency stays in found[code].
+        """
+        levels = sorted({round(level, 6) for level in (*(POINT_LEVELS_V if ends else GAIN_LEVELS_V), *extra)})
+        found = dict(zip(levels, self.frequencies(code, levels)))
+        self.found[code] = found
+        low, high = GAIN_LEVELS_V
+        gain = measure.gain_codes_per_mv(low, found[low], high, found[high])
+        span = (found[0.5] - found[0.0]) / measure.lsb_hz() if ends else None
         return Point(code, gain, span)
 
     def close(self):

@@ -23,25 +23,13 @@ def runtime_s(folder):
     return time.time() - started
 
 
-def trim_step(folder):
-    """Largest relative gain change between neighbouring codes among the recorded rows of code and gain."""
-    codes, gains = noise.read_spectrum(folder / "trim_gains.txt")
-    by_code = dict(zip(codes.astype(int), gains))
-    if len(by_code) != len(codes) or not all(float(code).is_integer() for code in codes):
-        raise MeasurementError("trim_gains.txt: codes must be whole and each recorded once")
-    pairs = [(by_code[code], by_code[code + 1]) for code in sorted(by_code) if code + 1 in by_code]
-    if not pairs:
-        raise MeasurementError("trim_gains.txt: no two neighbouring codes")
-    return {"step_pct": max(measure.largest_step_pct(pair) for pair in pairs)}
-
-
 def read_noise(folder):
     """Input-referred noise at the column through the two counting windows and their difference."""
     frequencies, density = noise.read_spectrum(folder / "noise_col.txt")
     return {"read_noise_uv": noise.cds_noise_rms(frequencies, density) * 1e6}
 
 
-BENCHES = {"trim_step": trim_step, "noise": read_noise, "runtime": lambda folder: {}}
+BENCHES = {"noise": read_noise, "runtime": lambda folder: {}}
 
 
 def main(argv):

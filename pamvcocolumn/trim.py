@@ -29,7 +29,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import spicerun
-from .measure import MeasurementError, SWING_V, TARGET_CODES_PER_MV, lsb_hz
+from .measure import MeasurementError, SWING_V, TARGET_CODES_PER_MV, largest_step_pct, lsb_hz
 
 PEDESTAL = 8
 CODE_MAX = 1023
@@ -155,6 +155,16 @@ def figures(result):
     return {"trim_code": chosen.code, "gain": chosen.gain, "gain_error_pct": chosen.error_pct,
             "span_mhz": chosen.span_mhz, "deficit_pct": chosen.deficit * 100.0, "trim_steps": result.steps}
 
+
+
+def step_pct(gains):
+    """Largest relative gain change between neighbouring codes, from a mapping of code to gain."""
+    if any(not isinstance(code, int) for code in gains):
+        raise TrimError("trim codes must be whole numbers")
+    pairs = [(gains[code], gains[code + 1]) for code in sorted(gains) if code + 1 in gains]
+    if not pairs:
+        raise TrimError("no two neighbouring codes")
+    return max(largest_step_pct(pair) for pair in pairs)
 
 # production trim through the test input
 

@@ -57,14 +57,14 @@ def bench(tmp_path, monkeypatch):
 
 
 def test_timing_from_the_bench_line():
-    assert dividervco.timing(".param treset=150n settle=100n dwell=170n\n") == pytest.approx((150e-9, 100e-9, 170e-9, 10))
-    assert dividervco.timing(".param treset=0.15u settle=60n dwell=90n cycles=6\n")[3] == 6
-    treset, settle, dwell, cycles = dividervco.timing()
-    assert treset > 0 and settle > 0 and dwell > 0 and cycles >= 2
+    assert dividervco.timing(".param treset=150n settle=100n rise=80n dwell=170n\n") == pytest.approx((150e-9, 80e-9, 10))
+    assert dividervco.timing(".param treset=0.15u rise=60n cycles=6\n")[2] == 6
+    treset, rise, cycles = dividervco.timing()
+    assert treset > 0 and rise > 0 and cycles >= 2
 
 
-@pytest.mark.parametrize("line", ["", ".param settle=100n dwell=170n\n", ".param treset=150n settle=x dwell=170n\n",
-                                  ".param treset=150n settle=100n dwell=170n cycles=one\n"])
+@pytest.mark.parametrize("line", ["", ".param rise=100n dwell=170n\n", ".param treset=150n rise=x\n",
+                                  ".param treset=150n rise=100n cycles=one\n"])
 def test_a_garbled_timing_line_fails(line):
     with pytest.raises(MeasurementError):
         dividervco.timing(line)
@@ -97,6 +97,35 @@ def test_a_session_fails_when_ngspice_stops(bench, monkeypatch):
     with pytest.raises(MeasurementError):
         with dividervco.Session(bench / "run") as session:
             session.point(25, True)
+
+
+def test_slots_settle_after_a_step_and_hold_the_periods_of_the_slowest_ring():
+    starts, windows, end = dividervco.slots([0.0, 0.1, 0.1], 100e-9, 80e-9, 8, lambda level: 100e6 + 1e9 * level)
+    assert starts == pytest.approx([100e-9, 205e-9, 337.5e-9])
+    assert windows == pytest.approx([100e-9, 285e-9, 337.5e-9])
+    assert end == pytest.approx(390e-9)
+
+
+def test_a_later_transient_sizes_its_windows_from_a_lower_code(bench, monkeypatch):
+    programs = install(bench / "bin")
+    monkeypatch.setenv("PATH", f"{programs}{os.pathsep}{os.environ['PATH']}")
+    with dividervco.Session(bench / "run") as session:
+        floor = session.lower_bound(63)(0.25)
+        session.point(0, True)
+        assert session.lower_bound(63)(0.25) == pytest.approx(0.97 * (100e6 + 160e6 * 0.25), rel=1e-6)
+        assert session.lower_bound(63)(0.25) > floor
+        session.point(63, False)
+        assert session.measured[0] == 0
+
+
+def test_falling_levels_fail(bench, monkeypatch):
+    programs = install(bench / "bin")
+    monkeypatch.setenv("PATH", f"{programs}{os.pathsep}{os.environ['PATH']}")
+    with dividervco.Session(bench / "run") as session:
+        with pytest.raises(MeasurementError):
+            session.frequencies(5, [0.0, 0.394, 0.106])
+        with pytest.raises(MeasurementError):
+            session.frequencies(5, [-0.05, 0.1])
 
 
 def test_too_many_levels_fail(bench, monkeypatch):

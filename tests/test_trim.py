@@ -300,3 +300,26 @@ print(f"vtest_step_mv = {{step}}\\ntester_current_na = 0.4")
         point = trim.TestRows(rows, mapper=pool.map)(25, True)
     assert point.gain == pytest.approx(1.9, abs=1 / 288)
     assert point.span_codes == 950
+
+
+def test_step_takes_only_neighbouring_codes():
+    # 3 to 7 is no carry pair, so its large change does not count
+    gains = {0: 1.60, 1: 1.614, 3: 1.64, 7: 1.70, 8: 1.7153}
+    assert trim.step_pct(gains) == pytest.approx(0.9, rel=1e-3)
+
+
+def test_step_sees_the_worst_pair_in_either_order():
+    assert trim.step_pct({31: 1.99, 32: 2.011, 0: 1.60, 1: 1.6176}) == pytest.approx(1.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("gains", [{0: 1.6, 2: 1.63}, {0.5: 1.6, 1.5: 1.62}, {0: 1.6, 1: -1.62}])
+def test_step_refuses_codes_without_a_neighbour_or_a_gain(gains):
+    with pytest.raises(MeasurementError):
+        trim.step_pct(gains)
+
+
+@pytest.mark.parametrize("argv", [["steps", "one"], ["nokit"]])
+def test_the_trim_command_refuses_unknown_arguments(argv):
+    from pamvcocolumn import trim_search
+    with pytest.raises(MeasurementError):
+        trim_search.main(argv)
