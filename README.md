@@ -130,35 +130,35 @@ The divider, the trim bank, the V-to-I stage and the VCO are drawn by short Magi
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone (8 cores, 23 December 2026, commit ef0b502), from the `signoff run` of `signoff/pamvcocolumn.toml`, unless its row names another run. The divider, the trim bank and the VCO are extracted from their layouts (capacitance only), and every other cell is its schematic (xschem netlists with junction areas). The corners are tt (1.2 V, 3.3 V pixel supply, 27 C), ss_cold (1.08 V, 3.15 V, -20 C, resistors and capacitors at wcs) and ff_hot (1.32 V, 3.45 V, 85 C, bcs). Nothing here comes from the Python model, which is not built yet. Every miss is listed in `signoff/pending`.
+Every figure below comes from one whole `.ci/run` on a clean clone (8 cores, 23 December 2026, commit e7c1e7d), from the `signoff run` of `signoff/pamvcocolumn.toml`, unless its row names another run. The divider, the trim bank and the VCO are extracted from their layouts (capacitance only), and every other cell is its schematic (xschem netlists with junction areas). The corners are tt (1.2 V, 3.3 V pixel supply, 27 C), ss_cold (1.08 V, 3.15 V, -20 C, resistors and capacitors at wcs) and ff_hot (1.32 V, 3.45 V, 85 C, bcs). Nothing here comes from the Python model, which is not built yet. Every miss is listed in `signoff/pending`.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| gain_error, after the trim search | +-1% | +0.20% (code 5) | -0.08% (code 58) | +0.27% (code 15) | `trim` |
-| gain_mismatch, 20 fixed-seed samples | +-1% | +0.19% to +0.92% | | | `trim` |
-| vco_span_mismatch, 20 fixed-seed samples | >= 83 MHz | 83.04 to 83.69 MHz | | | `trim` |
-| trim_step, codes 0, 1 and 2 | <= 1% | 0.83% | 0.80% | 0.91% | `trim_step` |
-| trim_coverage | >= 0% | 3.68% | 2.48% | 11.51% | `trim` |
-| vco_span at the trimmed code | >= 83 MHz | 83.09 MHz | 83.26 MHz | 83.30 MHz | `trim` |
-| inl at the corner's own trim code | <= 5 LSB (stretch 2) | 2.08 LSB | 12.07 LSB | 10.66 LSB | `agreement` |
-| vco_fmax at -20 C and 85 C | <= 500 MHz | 395.0 to 412.5 MHz | 257.1 to 285.4 MHz | 454.2 to 458.8 MHz | `fmax` |
+| gain_error, after the trim search | +-1% | -0.06% (code 5) | -0.08% (code 58) | -0.25% (code 15) | `trim` |
+| gain_mismatch, 20 fixed-seed samples | +-1% | -0.04% to +0.75% (codes 2 to 10) | | | `trim` |
+| vco_span_mismatch, 20 fixed-seed samples | >= 83 MHz | 83.06 to 83.67 MHz | | | `trim` |
+| trim_step, codes 0, 1 and 2 | <= 1% | 0.84% | 0.79% | 0.91% | `trim_step` |
+| trim_coverage | >= 0% | 3.95% | 2.48% | 12.00% | `trim` |
+| vco_span at the trimmed code | >= 83 MHz | 83.04 MHz | 83.39 MHz | 83.05 MHz | `trim` |
+| inl at the corner's own trim code | <= 5 LSB (stretch 2) | 1.07 LSB | 11.04 LSB | 11.83 LSB | `agreement` |
+| vco_fmax at -20 C and 85 C | <= 500 MHz | 394.2 to 411.5 MHz | 257.1 to 285.4 MHz | 452.6 to 457.5 MHz | `fmax` |
 | vi_stability, reset level and top of the swing | >= 60 deg | 84.8 to 86.7 deg | 83.4 to 85.8 deg | 86.1 to 87.8 deg | `vi_loop` |
 | vco_startup | <= 200 ns | 90.9 ns | 90.6 ns | 96.8 ns | `vco_start` |
 | read_noise, estimate from .noise without the ring's jitter, all at 85 C | <= 500 uV (stretch 350) | 384.2 uV at 85 C | 404.8 uV at 85 C | 363.3 uV at 85 C | `noise` |
 | power_transistor, both supplies over the pixel row at swing 0.25 | <= 160 uW | 104.4 uW | | | `column` |
 | convert_typical, mid-scale row at the nominal code 5 | +-25 LSB | +1.25 LSB | | | `column` |
 | convert, mid-scale row at the corner's trim code | +-8 LSB | +1.25 LSB (read 511) | +19.82 LSB (read 529) | -18.36 LSB (read 491) | `agreement` |
-| model_agreement, straight-line stand-in for the model | +-4 LSB | +3.01 LSB | +20.23 LSB | -19.70 LSB | `agreement` |
+| model_agreement, straight-line stand-in for the model | +-4 LSB | +3.01 LSB | +20.27 LSB | -17.14 LSB | `agreement` |
 
 The agreement run trims each corner, takes the staircase at the code that its trim leaves, and converts three pixel rows there. Its rows read as follows (code, column swing and error against the straight line through the gain measured at that code):
 
 | Corner | Dark | Mid-scale | Near full scale |
 |---|---|---|---|
-| tt, code 5 | 11 (-0.01 mV, +3.01) | 511 (250.88 mV, +0.22) | 955 (473.93 mV, -2.79) |
-| ss_cold, code 58 | 9 (-0.02 mV, +1.03) | 529 (250.59 mV, +20.23) | 959 (473.53 mV, +4.71) |
-| ff_hot, code 15 | 11 (-0.02 mV, +3.05) | 491 (250.68 mV, -19.70) | 952 (473.34 mV, -5.22) |
+| tt, code 5 | 11 (-0.01 mV, +3.01) | 511 (250.88 mV, +1.55) | 955 (473.93 mV, -0.29) |
+| ss_cold, code 58 | 9 (-0.02 mV, +1.03) | 529 (250.59 mV, +20.27) | 959 (473.53 mV, +4.78) |
+| ff_hot, code 15 | 11 (-0.02 mV, +3.05) | 491 (250.68 mV, -17.14) | 952 (473.34 mV, -0.38) |
 
-At ss_cold and ff_hot the mid-scale miss is the bow of the first ring's tuning curve, about 1.6 times its INL, in opposite directions at the two corners. The dark rows read 1 to 3 codes above the pedestal, part of which comes from the loop bias's recovery after the ring's enable (design failure "Loop bias after the ring's enable").
+At ss_cold and ff_hot the mid-scale miss is the bow of the first ring's tuning curve, about 1.6 times its INL, in opposite directions at the two corners. The dark rows read 1 to 3 codes above the pedestal, part of which comes from the loop bias's recovery after the ring's enable in the column (design failure "Loop bias after the ring's enable"). The divider-and-VCO bench starts its ring without that kick and reads the settled curve, so the gain that it measures at a code is 0.2 to 0.3% lower than before, and at tt the trim now lands the column's gain nearer the target (near-full-scale error -0.29 LSB against -2.79).
 
 The project's own rows, from the same run:
 
@@ -176,28 +176,29 @@ The project's own rows, from the same run:
 
 In the test row the column stepped 394.0 mV for the tester's 394.0 mV, and the sink's output cascode carried 0.03 nA with the sink off. The drawn cells pass their own configurations in the same run: the divider (ratio within 1% of the schematic's, DRC and LVS clean, and the planted fault `layout_divider_swap` caught by LVS and by the ratio row), the trim bank (largest step at a carry at most 0.90% of a C_in of 22 kit units), the V-to-I stage, and the VCO (ring span for a 0.19 V step at least 83 MHz). The planted fault `pixel_soft_reset` fails `pixel_lag`, as it must.
 
-The span's end deficit d, which the trim measures at code 0, read 0.50%, 0.01% and 0.30% at the trimmed codes of tt, ss_cold and ff_hot. A settled staircase gives 0.29%, -0.16% and 0.11%, carried by the tuning curve's cubic term, and the rest comes from the loop bias's recovery after the ring's enable and from the settling of the fall to the reset level (design failure "End deficit of the span", hand runs of `signoff sim` on the extracted core).
+The span's end deficit d, which the trim measures at code 0, read 0.30%, -0.15% and 0.09% at the trimmed codes of tt, ss_cold and ff_hot. That is the tuning curve's cubic term (0.29%, -0.16% and 0.11% from a settled staircase of 21 levels, design failure "End deficit of the span"). The 0.50%, 0.01% and 0.30% of the run before came from the loop bias's recovery after the ring's enable and from the settling of a fall to the reset level, which the bench no longer has.
 
 `make trim` (production trim through the test input, whole column, divider, bank and VCO extracted, run before the last change of the divider-and-VCO fixture, which it does not use) chose codes 5, 58 and 15 at tt, ss_cold and ff_hot and measured 2.000, 1.997 and 2.000 codes/mV there, with spans of 83.17, 83.25 and 83.42 MHz. At ss_cold its check at code 57 missed and it stepped to 58 (`doc/production_trim.rst`). `make crossings` (`doc/crossings.rst`, same core, run before the fixture's stand-ins and its present level timing) meets every block row at the six crossings, trims inside the bank wherever the bank reaches the target, and finds the gain at code 0 already 17.7% and 4.4% above the target at ff_hot_low and tt_low_bcs, where the first ring's gain follows 1/vdd. A trim made at 27 C moves the gain by -1.99% at -20 C and +0.39% at 85 C at the same code. The spread by its parts is in `doc/gain_spread.rst`.
 
 ### Run time
 
-The whole `.ci/run` took 24.5 minutes of wall time on a clean clone with 8 cores. Each bench's core-minutes below add up the CPU time of every ngspice process of the bench in that run, sampled every 5 s, on a machine with every core busy, 170.6 core-minutes in all. The layout tools, Yosys, Icarus and Python are not counted. One one-row transient of the whole column (the agreement run's rows) took 5.2 to 5.6 minutes, 5.44 minutes in the median, so the run took 31.4 rows of CPU time against the budget of 20.
+The whole `.ci/run` took 17.7 minutes of wall time on a clean clone with 8 cores and 124.3 core-minutes of CPU time (user and system time of every process that it started). Each bench's core-minutes below add up the CPU time of every ngspice process of the bench in that run, sampled every 5 s, 119.6 core-minutes in all. One one-row transient of the whole column (the agreement run's rows) took 4.4 to 4.8 minutes, 4.53 minutes in the median, so the run took 27.4 rows of CPU time (26.4 for ngspice alone) against the budget of 20.
 
 | Bench | Runs | Minutes per run | Core-minutes | Rows |
 |---|---|---|---|---|
-| `trim` (codes 0 and 63, then the check, one session a run) | 23 | 2.8 to 3.4 | 71.3 | 13.1 |
-| `agreement`: three rows | 9 | 5.2 to 5.6 | 48.8 | 9.0 |
-| `agreement`: trim search and staircase | 3 | 6.3 to 6.7 | 19.5 | 3.6 |
-| `column` (pixel row, then test row) | 1 | 10.5 | 10.5 | 1.9 |
-| `trim_step` (codes 0, 1 and 2) | 3 | 1.8 to 1.9 | 5.4 | 1.0 |
-| `ring` | 3 | 1.6 to 1.8 | 5.0 | 0.9 |
-| `fmax` | 6 | 0.6 to 0.7 | 3.7 | 0.7 |
-| `vco_cell` (VCO's own configuration) | 3 | 0.8 to 1.1 | 2.9 | 0.5 |
-| `vco_start` | 3 | 0.9 to 1.0 | 2.7 | 0.5 |
-| `pixel`, `pixel_soft_reset`, `noise`, `vi_loop`, the other drawn cells | 14 | under 0.2 | 0.7 | 0.1 |
+| `trim` (codes 0 and 63, then the check, one session a run) | 23 | 1.8 to 1.9 | 42.1 | 9.3 |
+| `agreement`: three rows | 9 | 4.4 to 4.8 | 41.2 | 9.1 |
+| `agreement`: trim search with the staircase in its check | 3 | 3.2 to 3.4 | 9.9 | 2.2 |
+| `column` (pixel row, then test row) | 1 | 8.7 | 8.7 | 1.9 |
+| `ring` | 3 | 1.5 to 1.6 | 4.6 | 1.0 |
+| `trim_step` (codes 0, 1 and 2) | 3 | 1.2 to 1.3 | 3.7 | 0.8 |
+| `fmax` | 6 | 0.5 to 0.7 | 3.6 | 0.8 |
+| `vco_cell` (VCO's own configuration) | 3 | 0.8 to 1.0 | 2.7 | 0.6 |
+| `vco_start` | 3 | 0.8 to 0.9 | 2.5 | 0.6 |
+| `pixel`, `pixel_soft_reset`, `noise`, `vi_loop`, the other drawn cells | 14 | under 0.2 | 0.4 | 0.1 |
+| Yosys, Icarus, Magic, netgen, pytest and Python | | | 4.7 | 1.0 |
 
-Against the run of commit 3296fd2 (77.3 minutes, 606 core-minutes on another machine, 21.2 minutes a row), the row now holds 255 MOS devices instead of 349, the block benches load the ring with stand-ins of the bench's inverters, `trim_step` measures three codes instead of eleven, and `column_trimmed` and `tuning` are gone. A row became cheaper than the block benches, so the count in rows went from 29 to 31. The trim bench alone takes 13 rows: 23 runs of ten levels of 270 ns on about 170 devices, and the level cannot be shortened while the loop bias still recovers after the ring's enable (design failure "Settling after a fall to the reset level").
+The run of commit ef0b502 took 170.6 ngspice core-minutes and 31.4 rows. The divider-and-VCO bench now starts its ring without the enable's kick on the loop bias, drives its levels in rising order and sizes each slot from the ring's frequency (design failure "Shorter slots once the loop bias is settled"), so a trim search takes 1.8 instead of 3.1 minutes, and the agreement run takes its staircase in the transient of the code that its search checks. The rows are fixed by the specification's three corners and three levels, and with the column's two rows they make 11 of the 20. The 20 mismatch samples of `trim` take 8.1 rows by themselves, three transients of about 0.7 us each on the 170 devices of the divider, bank, VCO and latch input, which no bench timing removes (`ci_time` in `signoff/pending`).
 
 ## Fresh machine
 
