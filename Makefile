@@ -6,7 +6,7 @@ LVS_NETLISTS := build/lvs/vco.spice
 SIGNOFF := signoff/pamvcocolumn.toml
 CONFIGS := $(SIGNOFF) signoff/divider.toml signoff/trim_bank.toml signoff/vi_stage.toml signoff/vco.toml
 
-.PHONY: all deps netlist rtl stat logic-tb column trim crossings test clean layout pictures
+.PHONY: all deps netlist rtl stat logic flow column trim crossings test clean layout pictures
 all: netlist rtl
 
 netlist: $(NETLISTS) $(LVS_NETLISTS) build/spice/phase_latch_input.spice
@@ -73,15 +73,16 @@ build/rtl/column_ctrl.vvp: $(RTL) rtl/column_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s column_ctrl_cosim -o $@ $^
 
-build/rtl/tb_column_ctrl.vvp: $(RTL) verif/tb_column_ctrl.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -s tb_column_ctrl -o $@ $^
+# the testbench and the reset test in Icarus, with the figures of bench logic
+logic: $(RTL) verif/conversion_model.sv verif/tb_column_ctrl.sv verif/tb_column_ctrl_reset.sv
+	@mkdir -p build/logic
+	$(PYTHON) -m pamvcocolumn.logic build/logic >build/logic/figures.txt
+	@cat build/logic/figures.txt
+	@grep -qx 'failures = 0' build/logic/figures.txt && grep -qx 'unknowns = 0' build/logic/figures.txt
 
-# the testbench exits 0 either way, so its closing line decides
-logic-tb: build/rtl/tb_column_ctrl.vvp
-	vvp -n $< >build/rtl/tb_column_ctrl.log
-	@tail -1 build/rtl/tb_column_ctrl.log
-	@tail -1 build/rtl/tb_column_ctrl.log | grep -q ' 0 failed$$'
+# conversion control through the stock OpenROAD flow
+flow:
+	$(PYTHON) -m pamvcocolumn.flow
 
 # abc hangs with a long TMPDIR
 stat: $(RTL) flow/stat.tcl
@@ -111,7 +112,7 @@ crossings: netlist rtl
 	$(PYTHON) -m pamvcocolumn.crossings
 
 # sign-off, the project's tests, and what is still open
-test: netlist rtl layout stat logic-tb
+test: netlist rtl layout stat
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(PYTHON) -m pytest -q || status=1; \

@@ -47,9 +47,12 @@ vt3 trim_in3 0 {vdd*b3}
 vt4 trim_in4 0 {vdd*b4}
 vt5 trim_in5 0 {vdd*b5}
 
+* eclipse flag held low until the detector is in the column
+veclipse eclipse 0 0
+
 * conversion control with its input and output drivers
 xlogic clk rst_n row_start ring_clk ph0 ph1 ph2 ph3 ph4 test_mode trim_load
-+ trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
++ trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 eclipse
 + psel prst drst strobe vco_en sink_en test_en trim0 trim1 trim2 trim3 trim4 trim5
 + valid code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 column_logic
 .include $ROOT/spice/logic.spice

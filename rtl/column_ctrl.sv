@@ -9,6 +9,7 @@ module column_ctrl (
     input  logic               test_mode,
     input  logic               trim_load,
     input  logic [5:0]         trim_in,
+    input  logic               eclipse,
     output logic               psel,
     output logic               prst,
     output logic               drst,
@@ -47,6 +48,7 @@ module column_ctrl (
         logic drst;
         logic vco_en;
         logic valid;
+        logic signal_window;
     } control_t;
 
     typedef struct packed {
@@ -78,6 +80,8 @@ module column_ctrl (
     logic        start_clock;
     logic        signal_clock;
     logic        diff_clock;
+    logic        eclipse_clock;
+    logic        eclipse_clear;
 
     logic [2:0]  row_count_low;
     logic [4:0]  row_count_upper;
@@ -118,6 +122,9 @@ module column_ctrl (
     logic signed [15:0] total_raw;
     logic [12:0] total;
     logic signed [14:0] code_raw;
+    logic        eclipse_seen;
+    logic        signal_eclipse;
+    logic        result_eclipse;
 
     // row counter
     always_comb begin
@@ -181,6 +188,8 @@ module column_ctrl (
                               && row_count_next < PIXEL_RESET_END;
         control_next.vco_en = row_active_next || (control.vco_en && !row_end);
         control_next.valid  = row_end;
+        control_next.signal_window = row_active_next && row_count_next >= SIGNAL_START
+                                     && row_count_next <= SIGNAL_STOP;
     end
 
     // strobe, two cycles high, phase sampled on the second edge
@@ -393,24 +402,44 @@ module column_ctrl (
         end
 
     always_ff @(posedge signal_clock or negedge rst_n)
-        if (!rst_n)
-            signal_total <= '0;
-        else
-            signal_total <= total;
+        if (!rst_n) begin
+            signal_total   <= '0;
+            signal_eclipse <= 1'b0;
+        end else begin
+            signal_total   <= total;
+            signal_eclipse <= eclipse_seen;
+        end
 
     always_ff @(posedge diff_clock or negedge rst_n)
-        if (!rst_n)
-            diff <= '0;
-        else
-            diff <= $signed({1'b0, total}) - $signed({1'b0, signal_total});
+        if (!rst_n) begin
+            diff           <= '0;
+            result_eclipse <= 1'b0;
+        end else begin
+            diff           <= $signed({1'b0, total}) - $signed({1'b0, signal_total});
+            result_eclipse <= signal_eclipse;
+        end
 
-    // code with pedestal, saturated
+    // eclipse flag
+    // The flag clocks its own register through the signal window, so the
+    // asynchronous detector never reaches the enable latch of a clock gate.
+    // The signal load reads eclipse_seen a cycle after the window closes, and
+    // that cycle is all the settling that the register gets.
+    assign eclipse_clock = eclipse & control.signal_window;
+    assign eclipse_clear = !rst_n || control.drst;
+
+    always_ff @(posedge eclipse_clock or posedge eclipse_clear)
+        if (eclipse_clear)
+            eclipse_seen <= 1'b0;
+        else
+            eclipse_seen <= 1'b1;
+
+    // code with pedestal, saturated, and full scale for an eclipsed row
     always_comb begin
         code_raw = diff + PEDESTAL;
-        if (code_raw < 0)
-            code = '0;
-        else if (code_raw > CODE_MAX)
+        if (result_eclipse || code_raw > CODE_MAX)
             code = '1;
+        else if (code_raw < 0)
+            code = '0;
         else
             code = code_raw[9:0];
     end

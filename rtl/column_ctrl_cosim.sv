@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module column_ctrl_cosim (
-    input  logic [16:0] inputs,
+    input  logic [17:0] inputs,
     output logic [23:0] outputs
 );
 
@@ -13,6 +13,7 @@ module column_ctrl_cosim (
     logic       test_mode;
     logic       trim_load;
     logic [5:0] trim_in;
+    logic       eclipse;
     logic       psel;
     logic       prst;
     logic       drst;
@@ -25,7 +26,7 @@ module column_ctrl_cosim (
     logic [9:0] code;
 
     // d_cosim takes the first bit of a vector as its most significant bit
-    assign {clk, rst_n, row_start, ring_clk, ph, test_mode, trim_load, trim_in} = inputs;
+    assign {clk, rst_n, row_start, ring_clk, ph, test_mode, trim_load, trim_in, eclipse} = inputs;
     assign outputs = {psel, prst, drst, strobe, vco_en, sink_en, test_en, trim, valid, code};
 
     column_ctrl control (
@@ -37,6 +38,7 @@ module column_ctrl_cosim (
         .test_mode(test_mode),
         .trim_load(trim_load),
         .trim_in  (trim_in),
+        .eclipse  (eclipse),
         .psel     (psel),
         .prst     (prst),
         .drst     (drst),

@@ -2,12 +2,13 @@
 
 module tb_column_ctrl;
 
+    import ring_phases::*;
+
     localparam real CLK_PERIOD   = 20.0;
     localparam real WINDOW_TIME  = 60 * CLK_PERIOD;
     localparam real LATCH_DELAY  = 2.0;
     localparam real EDGE_WINDOW  = 0.002;
     localparam int  CODE_MAX     = 1023;
-    localparam int  TOTAL_MAX    = 8191;
     localparam int  PEDESTAL     = 8;
 
     // stimulus and design
@@ -17,6 +18,7 @@ module tb_column_ctrl;
     logic        test_mode = 1'b0;
     logic        trim_load = 1'b0;
     logic [5:0]  trim_in = '0;
+    logic        eclipse = 1'b0;
     logic [4:0]  ring = 5'b01010;
     logic        ring_clk = 1'b0;
     logic [4:0]  ph = '0;
@@ -35,6 +37,7 @@ module tb_column_ctrl;
         .test_mode(test_mode),
         .trim_load(trim_load),
         .trim_in  (trim_in),
+        .eclipse  (eclipse),
         .psel     (psel),
         .prst     (prst),
         .drst     (drst),
@@ -71,48 +74,6 @@ module tb_column_ctrl;
     endtask
 
     always #(CLK_PERIOD / 2) clk = ~clk;
-
-    // ring states as the latch sees them, ring k + 1 the inverse of ring k
-    function automatic logic [4:0] ring_state(input int phase);
-        logic [4:0] thermometer;
-        thermometer = phase < 5 ? 5'b11111 >> (4 - phase) : 5'b11111 << (phase - 4);
-        return thermometer ^ 5'b01010;
-    endfunction
-
-    // reference decode, nearest state and the middle one of a tie
-    function automatic int reference_phase(input logic [4:0] value);
-        int best_distance = 6;
-        int first = -1;
-        int second = -1;
-        int ties = 0;
-        for (int p = 0; p < 10; p++) begin
-            logic [4:0] difference;
-            int distance;
-            // Icarus can count stale bits above a function's result inside $countones, so the
-            // difference is stored at its own width first
-            difference = value ^ ring_state(p);
-            distance = $countones(difference);
-            if (distance < best_distance) begin
-                best_distance = distance;
-                first = p;
-                ties = 0;
-            end else if (distance == best_distance) begin
-                second = p;
-                ties++;
-            end
-        end
-        if (ties > 1)
-            return -1;
-        if (ties == 0)
-            return first;
-        if (second - first == 2)
-            return first + 1;
-        if (first == 0 && second == 8)
-            return 9;
-        if (first == 1 && second == 9)
-            return 0;
-        return -1;
-    endfunction
 
     // behavioural ring
     // The ring runs at a set period from a set origin, and is moved to a new
@@ -151,15 +112,12 @@ module tb_column_ctrl;
     // behavioural phase latch
     // A strobe within EDGE_WINDOW of a ring edge resolves either way. A bubble
     // can be asked for, on the node that changes two states after the true one.
-    longint  latched_index;
     bit      bubble_next = 1'b0;
-    longint  sampled_index[$];
 
     always @(posedge strobe) begin
         real     position;
         longint  index;
         logic [4:0] value;
-        int      decoded;
         #(strobe_delay);
         position = ($realtime - ring_origin) * 10.0 / ring_period;
         index = $rtoi($floor(position));
@@ -172,26 +130,50 @@ module tb_column_ctrl;
             value ^= ring_state(int'((index + 1) % 10)) ^ ring_state(int'((index + 2) % 10));
             bubble_next = 1'b0;
         end
-        decoded = reference_phase(value);
-        index += ((decoded - int'(index % 10) + 15) % 10) - 5;
-        sampled_index.push_back(index);
         #(LATCH_DELAY - strobe_delay);
         ph = value;
     end
 
-    // expected results, one entry a row
+    // eclipse flag, raised over set cycles of a row
+    real flag_rise;
+    real flag_fall;
+    bit  flag_pending = 1'b0;
+
+    initial forever begin
+        wait (flag_pending);
+        #(flag_rise - $realtime);
+        eclipse = 1'b1;
+        #(flag_fall - $realtime);
+        eclipse = 1'b0;
+        flag_pending = 1'b0;
+    end
+
+    // reference model, one expected result a row
     int expected_code[$];
     int expected_diff[$];
+    int model_results;
+    int model_code;
+    int model_diff;
 
-    function automatic int window_total(input longint start_index, input longint stop_index,
-                                        input bit saturated);
-        longint total = stop_index - start_index;
-        if (saturated || total > TOTAL_MAX)
-            return TOTAL_MAX;
-        if (total < 0)
-            return 0;
-        return int'(total);
-    endfunction
+    conversion_model #(
+        .PHASE_SETTLE(5.0)
+    ) reference (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .row_start(row_start),
+        .ring     (ring),
+        .strobe   (strobe),
+        .ph       (ph),
+        .eclipse  (eclipse),
+        .results  (model_results),
+        .code     (model_code),
+        .diff     (model_diff)
+    );
+
+    always @(model_results) begin
+        expected_code.push_back(model_code);
+        expected_diff.push_back(model_diff);
+    end
 
     // row sequence check
     int row_cycle = 1000;
@@ -302,14 +284,14 @@ module tb_column_ctrl;
     // clock activity
     // Edges of the gated clocks are counted while measuring is set. Their
     // names are the design's own, so a renamed clock fails to compile here.
-    localparam int CLOCKS = 17;
+    localparam int CLOCKS = 18;
 
     string       clock_names[CLOCKS] = '{"clk", "row_clock", "row_upper_clock", "event_clock",
                                          "control_clock", "strobe_clock", "ring_gates_clock",
                                          "setup_clock", "phase_clock", "start_clock",
                                          "signal_clock", "diff_clock", "count_clock",
                                          "low[1] falling", "capture_clock", "rise_clock",
-                                         "fall_clock"};
+                                         "fall_clock", "eclipse_clock"};
     logic [0:CLOCKS-1] watched;
     int          edges[CLOCKS];
     bit          measuring = 1'b0;
@@ -319,7 +301,7 @@ module tb_column_ctrl;
                       dut.setup_clock, dut.phase_clock, dut.start_clock,
                       dut.signal_clock, dut.diff_clock, dut.counter.count_clock,
                       ~dut.counter.low[1], dut.counter.capture_clock, dut.counter.rise_clock,
-                      dut.counter.fall_clock};
+                      dut.counter.fall_clock, dut.eclipse_clock};
 
     for (genvar i = 0; i < CLOCKS; i++) begin : activity
         always @(posedge watched[i])
@@ -333,9 +315,19 @@ module tb_column_ctrl;
     endtask
 
     // result check
+    int last_code = -1;
+    int last_diff = 0;
+    int forced_results = 0;
+    int results_checked = 0;
+
     always @(posedge clk)
         if (valid) begin
             #1;
+            last_code = code;
+            last_diff = diff;
+            results_checked++;
+            if (code === CODE_MAX && diff + PEDESTAL < CODE_MAX)
+                forced_results++;
             if (expected_code.size() == 0)
                 check(1'b0, "valid without a row");
             else begin
@@ -362,18 +354,19 @@ module tb_column_ctrl;
 
     // idle cycles between the last cycle of a row and the next row_start
     int row_gap = 1;
+    int rows_run = 0;
+
+    // eclipse flag of the next row, from and to a cycle of that row
+    real flag_from = 0.0;
+    real flag_to = 0.0;
 
     task automatic run_row(input int cycles_signal, input real start_signal, input real stop_signal,
                            input int cycles_reset, input real start_reset, input real stop_reset,
                            input bit bubble);
         real period_signal = WINDOW_TIME / (cycles_signal + (stop_signal - start_signal) / 10.0);
         real period_reset  = WINDOW_TIME / (cycles_reset + (stop_reset - start_reset) / 10.0);
-        longint index[4];
-        int     total_signal;
-        int     total_reset;
-        bit     saturated_signal;
-        bit     saturated_reset;
 
+        rows_run++;
         repeat (row_gap) @(posedge clk);
         @(negedge clk);
         row_start = 1'b1;
@@ -381,6 +374,13 @@ module tb_column_ctrl;
         row_time = $realtime;
         #1;
         row_start = 1'b0;
+
+        if (flag_to > flag_from) begin
+            flag_rise    = row_time + flag_from * CLK_PERIOD;
+            flag_fall    = row_time + flag_to * CLK_PERIOD;
+            flag_pending = 1'b1;
+            flag_to      = flag_from;
+        end
 
         move_ring(row_time + 15 * CLK_PERIOD + strobe_delay, start_signal, period_signal,
                   row_time + 5 * CLK_PERIOD + 3.0);
@@ -391,23 +391,38 @@ module tb_column_ctrl;
             bubble_next = 1'b1;
         repeat (109) @(posedge clk);
 
-        // the counter saturates above 1020 ring cycles from its gate
-        saturated_signal = (62 * CLK_PERIOD) / period_signal > 1019.0;
-        saturated_reset  = (62 * CLK_PERIOD) / period_reset > 1019.0;
-
         // the last strobe rose on this edge, and the task returns before the
         // negative edge on which a row straight after it raises row_start
         #(LATCH_DELAY + 1);
-        if (sampled_index.size() < 4)
-            $fatal(1, "phase latch missed a strobe");
-        foreach (index[i])
-            index[i] = sampled_index.pop_front();
-        total_signal = window_total(index[0], index[1], saturated_signal);
-        total_reset  = window_total(index[2], index[3], saturated_reset);
-        expected_diff.push_back(total_reset - total_signal);
-        expected_code.push_back(total_reset - total_signal + PEDESTAL < 0 ? 0
-                                : total_reset - total_signal + PEDESTAL > CODE_MAX ? CODE_MAX
-                                : total_reset - total_signal + PEDESTAL);
+    endtask
+
+    // a row alone, then its result against a known code and difference
+    task automatic known_row(input int cycles_signal, input real start_signal, input real stop_signal,
+                             input int cycles_reset, input real start_reset, input real stop_reset,
+                             input int want_code, input int want_diff, input string what);
+        run_row(cycles_signal, start_signal, stop_signal, cycles_reset, start_reset, stop_reset,
+                1'b0);
+        last_code = -1;
+        repeat (3) @(posedge clk);
+        #2;
+        check(last_code == want_code && last_diff == want_diff,
+              $sformatf("%s: code %0d diff %0d, expected %0d and %0d", what, last_code, last_diff,
+                        want_code, want_diff));
+    endtask
+
+    // a row alone with the eclipse flag raised from and to a cycle
+    task automatic eclipse_row(input real from, input real to, input int cycles_reset,
+                               input bit forced, input string what);
+        flag_from = from;
+        flag_to   = to;
+        run_row(150, 0.5, 0.5, cycles_reset, 0.5, 0.5, 1'b0);
+        last_code = -1;
+        repeat (3) @(posedge clk);
+        #2;
+        check(forced ? last_code == CODE_MAX && last_diff == 10 * (cycles_reset - 150)
+                     : last_code != CODE_MAX,
+              $sformatf("eclipse %s: code %0d diff %0d", what, last_code, last_diff));
+        wait (!flag_pending);
     endtask
 
     // strobe positions: each phase at its middle, on its first edge and
@@ -418,9 +433,6 @@ module tb_column_ctrl;
     int  steps[8] = '{0, 1, 5, 20, 50, 101, 110, -3};
 
     initial begin
-        int row;
-
-        row = 0;
         for (int p = 0; p < 10; p++) begin
             positions[4 * p]     = p + 0.5;
             positions[4 * p + 1] = p;
@@ -462,7 +474,6 @@ module tb_column_ctrl;
                             d < 3 ? cycles + steps[r % 8] : cycles - steps[r % 8] / 4,
                             positions[(r * 13 + 5) % 40],
                             positions[(r * 2 + 1) % 40], r % 5 == 4);
-                    row++;
                 end
             end
 
@@ -472,14 +483,59 @@ module tb_column_ctrl;
         for (int r = 0; r < 40; r++) begin
             run_row(180, positions[r], positions[(r + 17) % 40], 210, positions[(r + 9) % 40],
                     positions[(r + 31) % 40], 1'b0);
-            row++;
         end
         strobe_delay = 0.0;
 
-        // counter saturation in either window
+        // known codes at the ends of the code and beyond them
+        clock_delay = 0.5;
+        known_row(150, 0.5, 0.5, 150, 0.5, 0.5, PEDESTAL, 0, "dark row");
+        known_row(150, 0.5, 0.5, 170, 0.5, 0.5, 208, 200, "mid-scale row");
+        known_row(150, 0.5, 7.5, 150, 0.5, 0.5, 1, -7, "one code above zero");
+        known_row(150, 0.5, 8.5, 150, 0.5, 0.5, 0, -8, "zero");
+        known_row(160, 0.5, 0.5, 150, 0.5, 0.5, 0, -100, "difference below -8");
+        known_row(150, 0.5, 0.5, 251, 0.5, 4.5, 1022, 1014, "one code below full scale");
+        known_row(150, 0.5, 0.5, 251, 0.5, 5.5, CODE_MAX, 1015, "full scale");
+        known_row(150, 0.5, 0.5, 400, 0.5, 0.5, CODE_MAX, 2500, "beyond full scale");
+        known_row(150, 0.5, 0.5, 900, 0.5, 0.5, CODE_MAX, 8191 - 1500, "reset total beyond 8191");
+
+        // counter saturation in either window and in both
         clock_delay = 0.1;
-        run_row(1240, 2.5, 7.5, 200, 3.5, 1.5, 1'b0);
-        run_row(200, 2.5, 7.5, 1240, 3.5, 1.5, 1'b0);
+        known_row(1240, 2.5, 7.5, 200, 3.5, 1.5, 0, 1998 - 8191, "signal counter saturated");
+        known_row(200, 2.5, 7.5, 1240, 3.5, 1.5, CODE_MAX, 8191 - 2005, "reset counter saturated");
+        known_row(1240, 2.5, 7.5, 1250, 3.5, 1.5, PEDESTAL, 0, "both counters saturated");
+
+        // eclipse flag inside and outside the signal window, which opens on
+        // the edge of cycle 15 and closes on the edge of cycle 76
+        clock_delay = 0.5;
+        eclipse_row(30.0, 31.0, 150, 1'b1, "for one cycle inside the window");
+        eclipse_row(20.0, 70.0, 160, 1'b1, "over the window");
+        eclipse_row(5.0, 20.0, 150, 1'b1, "raised before the window and held into it");
+        eclipse_row(70.0, 100.0, 170, 1'b1, "raised in the window and held past it");
+        eclipse_row(15.05, 15.1, 150, 1'b1, "1 ns after the window opens");
+        eclipse_row(75.9, 75.95, 150, 1'b1, "1 ns before the window closes");
+        eclipse_row(30.0, 40.0, 140, 1'b1, "with a difference below -8");
+        eclipse_row(1.0, 14.95, 250, 1'b0, "before the window, to 1 ns before it");
+        eclipse_row(76.05, 148.0, 250, 1'b0, "after the window, from 1 ns after it");
+        eclipse_row(140.0, 160.0, 250, 1'b0, "over the end of the row");
+        test_mode = 1'b1;
+        eclipse_row(30.0, 40.0, 170, 1'b1, "in test mode");
+        test_mode = 1'b0;
+
+        // an eclipsed row straight before a clean one
+        begin
+            int forced;
+            forced = forced_results;
+            row_gap = 0;
+            flag_from = 30.0;
+            flag_to = 40.0;
+            run_row(150, 0.5, 0.5, 150, 0.5, 0.5, 1'b0);
+            run_row(150, 0.5, 0.5, 160, 0.5, 0.5, 1'b0);
+            row_gap = 1;
+            repeat (3) @(posedge clk);
+            #2;
+            check(forced_results == forced + 1 && last_code == 108,
+                  "eclipse of a row cleared at the next row start");
+        end
 
         // test mode, then normal again
         test_mode = 1'b1;
@@ -492,10 +548,8 @@ module tb_column_ctrl;
         clock_delay = 0.5;
         write_trim_at(row_index + 1, 60, 6'd7);
         run_row(180, 2.5, 7.5, 200, 3.5, 1.5, 1'b0);
-        row++;
         check(write_at.size() == 0 && trim == 6'd42, "trim kept to the end of its row");
         run_row(180, 2.5, 7.5, 200, 3.5, 1.5, 1'b0);
-        row++;
         check(trim == 6'd7, "trim written in a row taken at the next row start");
 
         // idle, every gated clock stopped
@@ -525,33 +579,26 @@ module tb_column_ctrl;
         set_mode_at(row_index + 3, 149, 1'b1);
         set_mode_at(row_index + 4, 149, 1'b0);
         run_row(150, 0.5, 0.5, 170, 0.5, 0.5, 1'b0);
-        row++;
         check(trim == 6'd19 && test_en, "row from idle took the trim and test mode");
 
         row_gap = 0;
         run_row(180, 3.5, 6.5, 230, 1.5, 8.5, 1'b0);
-        row++;
         check(!test_en && trim == 6'd19, "test mode written in a row taken at the next row start");
 
         run_row(200, 7.5, 2.5, 260, 4.5, 0.02, 1'b1);
-        row++;
         check(trim == 6'd33, "trim written one cycle before a row start taken by it");
 
         run_row(150, 0.5, 0.5, 170, 0.5, 0.5, 1'b0);
-        row++;
         check(trim == 6'd33 && test_en, "trim written on a row start waits for the next one");
 
         run_row(180, 0.5, 0.5, 180, 0.5, 0.5, 1'b0);
-        row++;
         check(trim == 6'd50 && !test_en, "trim and test mode after rows back to back");
 
         // clock edges over one row of rows back to back at 150 MHz
         run_row(180, 0.5, 0.5, 180, 0.5, 0.5, 1'b0);
-        row++;
         clear_edges();
         measuring = 1'b1;
         run_row(180, 0.5, 0.5, 180, 0.5, 0.5, 1'b0);
-        row++;
         measuring = 1'b0;
         begin
             string line;
@@ -562,17 +609,16 @@ module tb_column_ctrl;
         end
         check(edges[0] == 150, "one row of clk cycles measured");
         run_row(180, 2.5, 7.5, 200, 3.5, 1.5, 1'b0);
-        row++;
         row_gap = 1;
 
         // last row alone, then idle
         repeat (160) @(posedge clk);
-        check(expected_code.size() == 0, "every row gave one result");
+        check(expected_code.size() == 0 && results_checked == rows_run, "every row gave one result");
 
         // phase decoder, every code
         for (int value = 0; value < 32; value++) begin
             int want;
-            want = reference_phase(5'(value));
+            want = nearest_phase(5'(value));
             decoder_input = 5'(value);
             #1;
             if (want >= 0)
@@ -580,7 +626,7 @@ module tb_column_ctrl;
                                                         value, want, decoder_output));
         end
 
-        $display("%0d rows", row + 4);
+        $display("%0d rows", rows_run);
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);
     end

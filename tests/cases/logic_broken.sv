@@ -1,0 +1,4 @@
+module tb_broken;
+    logic ready
+    initial $finish(0);
+endmodule
