@@ -1,12 +1,12 @@
 override export PDK := ihp-sg13g2
 PYTHON ?= python3
-CELLS := pixel col_sink test_switch level_shifter divider trim_bank vco_bias vi_stage ring_core vco phase_latch
+CELLS := pixel col_sink test_switch level_shifter divider trim_bank vco_bias vi_stage ring_core vco phase_latch eclipse
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 LVS_NETLISTS := build/lvs/vco.spice
 SIGNOFF := signoff/pamvcocolumn.toml
 CONFIGS := $(SIGNOFF) signoff/divider.toml signoff/trim_bank.toml signoff/vi_stage.toml signoff/vco.toml
 
-.PHONY: all deps netlist rtl stat logic flow column trim crossings test clean layout pictures
+.PHONY: all deps netlist rtl stat logic flow model overrange plots column trim crossings test clean layout pictures
 all: netlist rtl
 
 netlist: $(NETLISTS) $(LVS_NETLISTS) build/spice/phase_latch_input.spice
@@ -79,6 +79,24 @@ logic: $(RTL) verif/conversion_model.sv verif/tb_column_ctrl.sv verif/tb_column_
 	$(PYTHON) -m pamvcocolumn.logic build/logic >build/logic/figures.txt
 	@cat build/logic/figures.txt
 	@grep -qx 'failures = 0' build/logic/figures.txt && grep -qx 'unknowns = 0' build/logic/figures.txt
+
+# the model at the locked corners, outside CI
+model: netlist rtl layout
+	rm -rf build/model
+	-signoff sim benches/model.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model >build/model.log 2>&1
+	$(PYTHON) -m pamvcocolumn.model --collect build/model/spec/model doc/model.rst
+	@cat doc/model.rst
+
+# a whole-column row at 2000 times full scale, outside CI
+overrange: netlist rtl layout
+	rm -rf build/overrange
+	-signoff sim benches/overrange.toml overrange --corner tt --samples 0 --out build/overrange >build/overrange.log 2>&1
+	@grep -E '^overrange|error' build/overrange.log
+
+# datasheet plots from a whole sign-off run and from make model
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[plots]'
+	$(PYTHON) doc/plots.py build/signoff/pamvcocolumn/spec build/model/spec/model doc
 
 # conversion control through the stock OpenROAD flow
 flow:

@@ -47,8 +47,6 @@ vt3 trim_in3 0 {vdd*b3}
 vt4 trim_in4 0 {vdd*b4}
 vt5 trim_in5 0 {vdd*b5}
 
-* eclipse flag held low until the detector is in the column
-veclipse eclipse 0 0
 
 * conversion control with its input and output drivers
 xlogic clk rst_n row_start ring_clk ph0 ph1 ph2 ph3 ph4 test_mode trim_load
@@ -93,5 +91,5 @@ vtester vtest_src 0 pwl(0 {vtest_low} {t_step} {vtest_low} {t_step+tedge} {vtest
 rtester vtest_src vtest 1k
 
 xcol pd rst sel col vtest iref_col sink_en test_en drst trim0 trim1 trim2 trim3 trim4 trim5
-+ iref_vco vco_en strobe ring0 ring1 ring2 ring3 ring4 ring_clk ph0 ph1 ph2 ph3 ph4 vdd vddpix vrst 0 column
++ iref_vco vco_en strobe ring0 ring1 ring2 ring3 ring4 ring_clk ph0 ph1 ph2 ph3 ph4 psel eclipse vdd vddpix vrst 0 column
 .include $ROOT/spice/column.spice

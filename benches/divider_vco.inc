@@ -80,7 +80,9 @@ iref vdd iref_vco {iref}
 xdiv col vg vbias drst vdd vddpix 0 divider
 xbank col vg trim0 trim1 trim2 trim3 trim4 trim5 vdd vddpix 0 trim_bank
 xbias iref_vco vbias vbp vdd 0 vco_bias
-xvco vg vbp en ring0 ring1 ring2 ring3 ring4 ring_clk vdd 0 vco
+* the VCO cell on its own supply source, for its power
+vvco vdd_vco 0 {vdd}
+xvco vg vbp en ring0 ring1 ring2 ring3 ring4 ring_clk vdd_vco 0 vco
 * the phase latch as the ring sees it while strobe is low, and estimated wires to it
 .include $ROOT/build/spice/phase_latch_input.spice
 xlatch ring0 ring1 ring2 ring3 ring4 strobe vdd 0 phase_latch_input

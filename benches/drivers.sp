@@ -87,7 +87,7 @@ cpd pd vss 10f
 xprevious pd_previous col rst_previous sel_previous vrst vddpix vss pixel
 cpd_previous pd_previous vss 10f
 xcol pd rst sel col vtest iref_col sink_en test_en drst trim0 trim1 trim2 trim3 trim4 trim5
-+ iref_vco vco_en strobe ring0 ring1 ring2 ring3 ring4 ring_clk ph0 ph1 ph2 ph3 ph4 vdd vddpix vrst vss column
++ iref_vco vco_en strobe ring0 ring1 ring2 ring3 ring4 ring_clk ph0 ph1 ph2 ph3 ph4 vss eclipse vdd vddpix vrst vss column
 .ends column_load
 .include $ROOT/spice/column.spice
 .include $ROOT/spice/row_driver.spice

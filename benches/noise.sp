@@ -77,7 +77,7 @@ xvco vg vbp en ring0 ring1 ring2 ring3 ring4 ring_clk vdd 0 vco
 .nodeset v(xbank.to_col4)={vddpix*b4} v(xbank.to_vss4)={vddpix*(1-b4)}
 .nodeset v(xbank.to_col5)={vddpix*b5} v(xbank.to_vss5)={vddpix*(1-b5)}
 
-.include ../spice/row_driver.spice
+.include $ROOT/spice/row_driver.spice
 
 * KLU aborts .noise here, so the solver is pinned to Sparse
 .option sparse
@@ -89,9 +89,8 @@ shell 'date +%s.%N > start_time'
 op
 let col_v = v(col)
 let vg_offset_mv = (v(vg) - v(vbias))*1e3
-let stage_source_v = v(xvco.xstage.source)
 let starve_gate_v = v(xvco.iout)
-print col_v vg_offset_mv stage_source_v starve_gate_v
+print col_v vg_offset_mv starve_gate_v
 
 * gain from the column to the gate of the ring's nmos starving mirror
 ac dec 50 1 10G

@@ -80,8 +80,8 @@ The plan of the column was reviewed before any design work by reading the requir
    * - C2
      - A pixel far beyond full scale reads black, because ``vg`` is reset at the signal level.
      - high
-     - An eclipse detector on ``col`` during the signal window, with the logic forcing 1023.
-     - Not built yet; listed in ``signoff/pending`` with the rest of the conversion control's work.
+     - The ``eclipse`` detector compares ``col`` with a threshold made by an hv diode against an hv input device whose source sits on the column, so both thresholds track over process (213, 271 and 330 mV at ss_cold, tt and ff_hot, against a lowest legal level of 489 to 631 mV). It is biased only while ``psel`` is high. The logic samples the flag through the signal window and forces the row's code to 1023.
+     - Rows ``eclipse_dark``, ``eclipse_full_scale``, ``eclipse_200x``, ``eclipse_2000x``, ``eclipse_margin``, ``eclipse_floor_margin`` and ``eclipse_power`` of the project's configuration (bench ``eclipse``, pixel, sink and detector, every corner), the eclipse rows of the logic bench (row ``logic_bench``), and ``make overrange``, a whole-column row at 2000 times full scale lit through the row, which read 1023 at tt with a column difference of only 70.9 mV (hand run, schematic detector, divider, bank and VCO extracted).
    * - C3
      - A trim write in the middle of a row moved the bank's switches at once and shifted ``vg`` by about 3 mV (19 codes).
      - high

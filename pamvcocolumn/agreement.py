@@ -2,9 +2,9 @@
 
 The trim search and the tuning-curve staircase run on the divider-and-VCO bench in one session: every code that
 the search checks carries the whole staircase in its transient, so the chosen code's staircase is measured with
-its check. A level is predicted by the straight line through the gain measured at the trimmed code, until the model replaces it:
+its check. The model, fitted to that staircase, predicts each level from the column swing that the row measures:
 
-    code = 8 + g x swing_mv
+    code = 8 + 10 T (f(v) - f(0))          f the cubic fit of the staircase, T a window
 
 Dark, mid-scale and near-full-scale rows of the whole column then run at that code, each its own ngspice
 process, side by side. Every figure is printed as soon as it is known.
@@ -16,7 +16,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import dividervco, measure, spicerun, trim
+from . import dividervco, measure, model, spicerun, trim
 from .measure import MeasurementError, TARGET_CODES_PER_MV
 
 PEDESTAL = 8
@@ -24,8 +24,8 @@ SWINGS = (0.0, 0.25, 0.475)
 MID_SCALE = 0.25
 
 
-def predicted_code(gain, swing_mv):
-    return PEDESTAL + gain * swing_mv
+def predicted_code(column, swing_mv):
+    return float(column.mean_code(swing_mv / 1e3))
 
 
 def largest_error(errors):
@@ -60,13 +60,15 @@ def main():
         result = trim.search(checked)
         for name, value in trim.figures(result).items():
             say(name, value)
-        code, gain = result.chosen.code, result.chosen.gain
+        code = result.chosen.code
         found = session.found[code]
     levels = dividervco.STAIRCASE_V
     frequencies = [found[round(level, 6)] for level in levels]
     with open(folder / "staircase.txt", "w") as record:
         record.writelines(f"{level:.4f} {frequency:.9g}\n" for level, frequency in zip(levels, frequencies))
     say("inl_lsb", measure.inl_lsb(levels, frequencies))
+    column = model.Column(model.TuningCurve.fit(levels, frequencies))
+    say("model_gain", column.gain_codes_per_mv())
     say("blocks_runtime_s", time.monotonic() - started)
 
     # whole-column rows side by side
@@ -86,7 +88,7 @@ def main():
                 print(f"error: row at swing {swing} V: {problem}", file=sys.stderr, flush=True)
                 failed.append(swing)
                 continue
-            error = row["code"] - predicted_code(gain, row["swing_mv"])
+            error = row["code"] - predicted_code(column, row["swing_mv"])
             errors.append(error)
             say(f"code_{label}", row["code"])
             say(f"swing_mv_{label}", row["swing_mv"])

@@ -88,6 +88,7 @@ class Session:
         self.treset, self.rise, self.cycles = timing()
         self.measured = None
         self.found = {}
+        self.currents = {}
         deck = spicerun.deck("divider and VCO", [INCLUDE, ".option method=trap reltol=1e-3"], self.folder)
         (self.folder / f"{name}.sp").write_text(deck)
         self.log = open(self.folder / f"{name}.log", "w")
@@ -95,7 +96,7 @@ class Session:
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.marks = 0
         self.transients = 0
-        self.command([f"source {name}.sp", "save v(ring_clk) v(half)"])
+        self.command([f"source {name}.sp", "save v(ring_clk) v(half) i(vvco)"])
 
     def command(self, lines):
         """Send lines and return what ngspice printed for them; an ngspice error fails."""
@@ -138,14 +139,18 @@ class Session:
         lines += [f"alterparam s{slot} = {end + slot * 2e-9:.6g}" for slot in range(len(levels), SLOTS)]
         lines += ["reset", f"tran {STEP_LIMIT} {end:.6g} 0 {STEP_LIMIT}"]
         self.transients += 1
-        names = []
+        names, supplies = [], []
         for slot, (start, close) in enumerate(zip(windows, starts[1:] + [end])):
             first, last = f"first{self.transients}_{slot}", f"last{self.transients}_{slot}"
+            supply = f"supply{self.transients}_{slot}"
             lines += [f"meas tran {first} when v(ring_clk)=v(half) rise=2 td={start:.6g}",
                       f"meas tran {last} when v(ring_clk)=v(half) rise={self.cycles + 2} td={start:.6g} "
-                      f"to={close:.6g}"]
+                      f"to={close:.6g}",
+                      f"meas tran {supply} avg i(vvco) from={start:.6g} to={close:.6g}"]
             names.append((first, last))
+            supplies.append(supply)
         lines.append("print " + " ".join(name for pair in names for name in pair))
+        lines.append("print " + " ".join(supplies))
         values = spicerun.printed(self.command(lines))
         try:
             found = [self.cycles / (values[last] - values[first]) for first, last in names]
@@ -153,6 +158,10 @@ class Session:
             raise MeasurementError(f"no ring edges for {missing} at trim code {code}; see {self.log.name}") from None
         except ZeroDivisionError:
             raise MeasurementError(f"no ring cycles at trim code {code}") from None
+        try:
+            self.currents[code] = {round(level, 6): -values[name] for level, name in zip(levels, supplies)}
+        except KeyError as missing:
+            raise MeasurementError(f"no VCO supply current for {missing} at trim code {code}") from None
         if len(levels) > 1 and (self.measured is None or code <= self.measured[0]):
             self.measured = (code, list(zip(levels, found)))
         return found

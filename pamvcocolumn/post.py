@@ -5,7 +5,6 @@ import sys
 import time
 from pathlib import Path
 
-from . import measure, noise
 from .measure import MeasurementError
 
 
@@ -23,13 +22,7 @@ def runtime_s(folder):
     return time.time() - started
 
 
-def read_noise(folder):
-    """Input-referred noise at the column through the two counting windows and their difference."""
-    frequencies, density = noise.read_spectrum(folder / "noise_col.txt")
-    return {"read_noise_uv": noise.cds_noise_rms(frequencies, density) * 1e6}
-
-
-BENCHES = {"noise": read_noise, "runtime": lambda folder: {}}
+BENCHES = {"runtime": lambda folder: {}}
 
 
 def main(argv):

@@ -1,12 +1,13 @@
 * pamvcocolumn: one column of readout with its pixel
 
 .subckt column pd rst sel col vtest iref_col sink_en test_en drst trim0 trim1 trim2 trim3 trim4 trim5
-+ iref_vco vco_en strobe ring0 ring1 ring2 ring3 ring4 ring_clk ph0 ph1 ph2 ph3 ph4 vdd vddpix vrst vss
++ iref_vco vco_en strobe ring0 ring1 ring2 ring3 ring4 ring_clk ph0 ph1 ph2 ph3 ph4 eclipse_en eclipse vdd vddpix vrst vss
 
 * pixel and column line
 xpixel pd col rst sel vrst vddpix vss pixel
 xsink col iref_col sink_en vdd vddpix vss col_sink
 xtest vtest col test_en vdd vddpix vss test_switch
+xeclipse col eclipse_en eclipse vdd vddpix vss eclipse
 * estimated wire load of the column line until layout replaces it
 cwire col vss 2p
 

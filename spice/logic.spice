@@ -11,8 +11,9 @@ asettings [test_mode trim_load trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim
 + [test_mode_d trim_load_d trim_in5_d trim_in4_d trim_in3_d trim_in2_d trim_in1_d trim_in0_d] logic_input
 .model logic_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
-* eclipse flag from the detector
+* eclipse flag from the detector, into an input buffer's gate
 aeclipse [eclipse] [eclipse_d] logic_input
+ceclipse eclipse 0 2f
 
 * ring clock and latched phases through the input buffers
 * The two sg13g2_inv_1 of each buffer are a capacitor on the node and 43 ps more delay (drivers bench, tt).

@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from pamvcocolumn import agreement, spicerun
+from pamvcocolumn import agreement, model, spicerun
 from pamvcocolumn.measure import MeasurementError
 
 
@@ -15,9 +16,13 @@ def test_printed_skips_lines_that_are_not_a_lone_number():
 
 
 def test_prediction_adds_the_pedestal_and_scales_with_gain():
-    assert agreement.predicted_code(2.0, 0.0) == 8
-    assert agreement.predicted_code(2.0, 250.0) == pytest.approx(508.0)
-    assert agreement.predicted_code(1.9, 250.0) == pytest.approx(483.0)
+    # 2.0 codes/mV is 166.7 MHz/V above a reset-level ring of 85 MHz
+    levels = np.linspace(0.0, 0.5, 11)
+    steep = model.Column(model.TuningCurve.fit(levels, 85e6 + 2.0e3 / 12e-6 * levels))
+    shallow = model.Column(model.TuningCurve.fit(levels, 85e6 + 1.9e3 / 12e-6 * levels))
+    assert agreement.predicted_code(steep, 0.0) == pytest.approx(8)
+    assert agreement.predicted_code(steep, 250.0) == pytest.approx(508.0)
+    assert agreement.predicted_code(shallow, 250.0) == pytest.approx(483.0)
 
 
 def test_the_largest_error_keeps_its_sign_in_either_order():

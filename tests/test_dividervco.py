@@ -18,6 +18,8 @@ for line in sys.stdin:
     elif line.startswith("alterparam"):
         name, value = line.split()[1], line.split()[-1]
         params[name] = float(value)
+    elif line.startswith("meas") and " avg " in line:
+        times[line.split()[2]] = -25e-6
     elif line.startswith("meas"):
         name = line.split()[2]
         start = float(re.search(r"td=(\\S+)", line)[1])

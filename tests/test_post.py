@@ -12,9 +12,7 @@ def write_start(folder, seconds_ago=2.0):
 
 def test_missing_record_or_start_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_start(tmp_path)
-    assert post.main(["noise"]) == 1
-    (tmp_path / "start_time").unlink()
+    (tmp_path / "start_time").unlink(missing_ok=True)
     assert post.main(["runtime"]) == 1
     (tmp_path / "start_time").write_text("garbled\n")
     assert post.main(["runtime"]) == 1
