@@ -70,7 +70,9 @@ ct5 trim5 0 1.8f
 * from reset kicks vbp by 2.3 to 2.7 mV through the loop bias device's channel charge, and vbp recovers with
 * a time constant of 0.6 to 0.75 us; every row of the column carries that kick the same way, as a pedestal,
 * so the gain is the settled curve's, which this start gives within 0.03 mV of vbp
-ven en_n 0 pwl(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0)
+* with kick=1 the ring is enabled from reset at enable_at instead, as a row of the column enables it
+.param kick=0 enable_at=3n
+ven en_n 0 pwl(0 {vdd*kick} 2n {vdd*kick} 2.1n {vdd} {enable_at} {vdd} {enable_at+0.1n} 0)
 xen en en_n vdd 0 sg13g2_inv_1
 vstrobe strobe_src 0 0
 rstrobe strobe_src strobe 970

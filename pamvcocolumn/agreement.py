@@ -4,7 +4,8 @@ The trim search and the tuning-curve staircase run on the divider-and-VCO bench 
 the search checks carries the whole staircase in its transient, so the chosen code's staircase is measured with
 its check. The model, fitted to that staircase, predicts each level from the column swing that the row measures:
 
-    code = 8 + 10 T (f(v) - f(0))          f the cubic fit of the staircase, T a window
+    code = 8 + p + 10 T (f(v) - f(0))      f the cubic fit of the staircase, T a window
+                                          p the counts that the enable's kick adds to a dark row
 
 Dark, mid-scale and near-full-scale rows of the whole column then run at that code, each its own ngspice
 process, side by side. Every figure is printed as soon as it is known.
@@ -62,13 +63,15 @@ def main():
             say(name, value)
         code = result.chosen.code
         found = session.found[code]
+        offset = session.pedestal_codes(code)
     levels = dividervco.STAIRCASE_V
     frequencies = [found[round(level, 6)] for level in levels]
     with open(folder / "staircase.txt", "w") as record:
         record.writelines(f"{level:.4f} {frequency:.9g}\n" for level, frequency in zip(levels, frequencies))
     say("inl_lsb", measure.inl_lsb(levels, frequencies))
-    column = model.Column(model.TuningCurve.fit(levels, frequencies))
+    column = model.Column(model.TuningCurve.fit(levels, frequencies), offset=offset)
     say("model_gain", column.gain_codes_per_mv())
+    say("model_offset", offset)
     say("blocks_runtime_s", time.monotonic() - started)
 
     # whole-column rows side by side

@@ -17,6 +17,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from . import measure, spicerun
 from .measure import MeasurementError
 from .trim import Point
@@ -34,6 +36,8 @@ F_FLOOR = 67e6
 SLOPE_FLOOR = 110e6
 MARGIN = 0.97
 EXTRA_PERIODS = 2.5
+# the two windows of a row from the ring's enable: cycles 15 to 75 and 89 to 149 of 20 ns
+ROW_WINDOWS_S = ((300e-9, 1500e-9), (1780e-9, 2980e-9))
 _SECONDS = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
@@ -54,6 +58,17 @@ def timing(text=None):
     if not cycles.isdigit() or int(cycles) < 2:
         raise MeasurementError(f"{INCLUDE.name}: cycles={cycles} is not a count")
     return found["treset"], found["rise"], int(cycles)
+
+
+def window_codes(edges, windows):
+    """Tenths of a ring cycle counted in the second window less those in the first, from the rising edges."""
+    edges = np.asarray(edges, dtype=float)
+    (first_start, first_stop), (second_start, second_stop) = windows
+    if edges.size < 2 or edges[0] > first_start or edges[-1] < second_stop:
+        raise MeasurementError("the ring's edges do not cover both windows")
+    phase = lambda time: np.interp(time, edges, np.arange(edges.size))
+    counts = [phase(stop) - phase(start) for start, stop in windows]
+    return float(10 * (counts[1] - counts[0]))
 
 
 def interpolated(points, level):
@@ -165,6 +180,27 @@ class Session:
         if len(levels) > 1 and (self.measured is None or code <= self.measured[0]):
             self.measured = (code, list(zip(levels, found)))
         return found
+
+    def pedestal_codes(self, code, windows=ROW_WINDOWS_S, enable_s=20e-9, release_s=280e-9):
+        """Codes that the enable's kick on vbp adds to a dark row: the ring enabled from reset as a row enables
+        it, the column at the reset level, and the ring's cycles counted in the two windows of a row."""
+        treset = enable_s + release_s + 50e-9
+        end = enable_s + max(stop for _, stop in windows) + 20e-9
+        lines = [f"alterparam code = {code}", "alterparam kick = 1", f"alterparam enable_at = {enable_s:.6g}",
+                 f"alterparam treset = {treset:.6g}", "alterparam lv0 = 0"]
+        lines += [f"alterparam s{slot} = {end + slot * 2e-9:.6g}" for slot in range(1, SLOTS)]
+        lines += ["reset", f"tran {STEP_LIMIT} {end:.6g} 0 {STEP_LIMIT}", "wrdata pedestal.txt v(ring_clk) v(half)",
+                  "alterparam kick = 0", "alterparam enable_at = 3n", f"alterparam treset = {self.treset:.6g}"]
+        self.transients += 1
+        self.command(lines)
+        try:
+            table = np.loadtxt(self.folder / "pedestal.txt", ndmin=2)
+        except (OSError, ValueError) as error:
+            raise MeasurementError(f"pedestal.txt: {error}") from None
+        if table.shape[1] < 4:
+            raise MeasurementError("pedestal.txt holds no ring clock")
+        edges = measure.rising_edges(table[:, 0], table[:, 1], float(table[0, 3]))
+        return window_codes(edges, [(enable_s + start, enable_s + stop) for start, stop in windows])
 
     def point(self, code, ends, extra=()):
         """Gain between 21% and 79% of the swing and, with ends, the span over the whole swing.

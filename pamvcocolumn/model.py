@@ -7,7 +7,9 @@ again, so with the tuning curve f(v) of the column's step v above the level wher
     diff     = N_reset - N_signal,  about 10 T (f(v) - f(0))
     code     = min(max(diff + 8, 0), 1023)
 
-f is a cubic fit to the divider-and-VCO staircase at the trimmed code, and a code k scales its part above f(0)
+plus the offset that the enable's kick on the loop bias adds to every row, counted on the divider-and-VCO bench
+with the ring enabled from reset as a row enables it. f is a cubic fit to the divider-and-VCO staircase at the
+trimmed code, and a code k scales its part above f(0)
 by g(k) / g(k_trim), with g linear in k between the measured gains. Each window adds the ring's accumulated
 jitter, sigma_phi = f kappa sqrt(T) cycles, with kappa from the ring's power (thermal noise of a single-ended
 ring, an estimate)
@@ -92,6 +94,7 @@ class Column:
     kappa: float = 0.0
     front_noise_v: float = 0.0
     scale: float = 1.0
+    offset: float = 0.0
     window_s: float = WINDOW_S
     rows: int = field(default=0, init=False)
 
@@ -102,7 +105,7 @@ class Column:
     def mean_code(self, swing_v):
         """Code with no noise, averaged over the ring's phase, before saturation."""
         hertz = self.frequency(np.asarray(swing_v, dtype=float)) - self.frequency(0.0)
-        return PEDESTAL + TENTHS_PER_CYCLE * self.window_s * hertz
+        return PEDESTAL + self.offset + TENTHS_PER_CYCLE * self.window_s * hertz
 
     def gain_codes_per_mv(self, low_v=0.106, high_v=0.394):
         return float((self.mean_code(high_v) - self.mean_code(low_v)) / ((high_v - low_v) * 1e3))
@@ -121,7 +124,7 @@ class Column:
         signal = self._window(np.full(swings.shape, self.frequency(0.0)), random)
         reset = self._window(self.frequency(swings), random)
         self.rows += swings.size
-        return np.clip(reset - signal + PEDESTAL, 0, CODE_MAX).astype(int)
+        return np.clip(reset - signal + PEDESTAL + np.round(self.offset), 0, CODE_MAX).astype(int)
 
     def read_noise_v(self, swing_v=MID_SCALE_V):
         """Input-referred rms of a row: front end and the jitter of both windows, without quantization."""

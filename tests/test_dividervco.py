@@ -2,6 +2,7 @@ import os
 import stat
 import sys
 
+import numpy as np
 import pytest
 
 from pamvcocolumn import dividervco, measure
@@ -136,3 +137,19 @@ def test_too_many_levels_fail(bench, monkeypatch):
     with dividervco.Session(bench / "run") as session:
         with pytest.raises(MeasurementError):
             session.frequencies(5, [0.0] * (dividervco.SLOTS + 1))
+
+
+def test_window_codes_count_the_tenths_gained_between_the_windows():
+    windows = ((300e-9, 1500e-9), (1780e-9, 2980e-9))
+    steady = np.arange(0.0, 3.1e-6, 1 / 100e6)
+    assert dividervco.window_codes(steady, windows) == pytest.approx(0.0, abs=1e-9)
+    # 100 MHz up to 1.6 us, then 100.1 MHz: the second window gains 0.1 MHz x 1.2 us = 0.12 cycles
+    late = np.arange(1.6e-6 + 1 / 100.1e6, 3.1e-6, 1 / 100.1e6)
+    edges = np.concatenate([np.arange(0.0, 1.6e-6 + 1e-12, 1 / 100e6), late])
+    assert dividervco.window_codes(edges, windows) == pytest.approx(1.2, rel=0.02)
+    assert dividervco.window_codes(edges, windows[::-1]) == pytest.approx(-1.2, rel=0.02)
+
+
+def test_window_codes_need_edges_over_both_windows():
+    with pytest.raises(MeasurementError):
+        dividervco.window_codes(np.arange(0.0, 2e-6, 1e-8), ((300e-9, 1500e-9), (1780e-9, 2980e-9)))

@@ -12,7 +12,8 @@ The pixel resets hard from its own rail `vrst` (2.0 V), so its reset level does 
                ^                 vco_bias (1:4 replica) <- iref_vco -> vbias, the reset level of vg
                |                 vco: vg -> vi_stage (FVF loop, rppd) -> ring_core (5-stage starved ring) -> ring[4:0], ring_clk
                |                 phase_latch: ring[4:0] sampled on strobe -> ph[4:0]
-   column_ctrl (SystemVerilog, d_cosim in the benches): clk, row_start, ring_clk, ph[4:0] -> code[9:0], valid
+               |                 eclipse: col below its lowest legal level while psel -> flag
+   column_ctrl (SystemVerilog, d_cosim in the benches): clk, row_start, ring_clk, ph[4:0], eclipse -> code[9:0], valid
 ```
 
 ## Ports
@@ -32,6 +33,7 @@ The analog column is the subcircuit `column` in `spice/column.spice`.
 | `vco_en`, `strobe` | in | ring enable and phase-latch strobe |
 | `ring0` to `ring4`, `ring_clk` | out | ring phases and counting clock |
 | `ph0` to `ph4` | out | latched phases |
+| `eclipse_en`, `eclipse` | in, out | enable of the over-range detector (`psel`) and its flag, a column below its lowest legal level |
 | `vdd`, `vddpix`, `vrst`, `vss` | supply | 1.2 V core, 3.3 V pixel supply, 2.0 V pixel reset rail, ground |
 
 The conversion control is `column_ctrl` in `rtl/column_ctrl.sv`.
@@ -42,6 +44,7 @@ The conversion control is `column_ctrl` in `rtl/column_ctrl.sv`.
 | `row_start` | in | pulse that starts a row |
 | `ring_clk`, `ph[4:0]` | in | ring clock and latched phases |
 | `test_mode`, `trim_load`, `trim_in[5:0]` | in | test mode and trim write; a written code reaches the bank at the next `row_start` |
+| `eclipse` | in | over-range flag, taken through the signal window; the row then reads 1023 |
 | `psel`, `prst`, `drst`, `strobe`, `vco_en`, `sink_en`, `test_en` | out | row sequence |
 | `trim[5:0]` | out | trim code at the bank |
 | `code[9:0]`, `diff[13:0]`, `valid` | out | code (difference plus a pedestal of 8, saturated), signed difference, result valid |
