@@ -355,3 +355,11 @@ Run time of trim_step
 ---------------------
 Bench ``trim_step`` measured eleven codes, 451 s at tt. Apart from the misplaced crossing, the largest step lay at the first carry or at code 0 at every corner, as on the extracted bank, and every later carry was at least 0.07 points lower. The bench now measures codes 0, 1 and 2 and read 0.831% at tt in 118 s.
 
+
+Dark rows above the model's pedestal
+------------------------------------
+With the model fitted to the staircase of the divider-and-VCO bench, whose ring no longer takes the enable's kick, the whole column read 3.0, 0.1 and 3.0 codes above the model's dark level at tt, ss_cold and ff_hot, and the near-full-scale row at ff_hot missed the model by 5.26 LSB against a limit of 4 (bench ``agreement``, whole CI run of commit 9b19c06, extracted core). In a row the ring is enabled from reset at cycle 0, and the recovery of ``vbp`` after the kick leaves the signal window slower than the reset window. The model now takes this offset from a block run: the divider-and-VCO bench with the ring enabled from reset as a row enables it, the column at its reset level, and the ring's cycles counted in the two windows. It gave 1.91, 1.30 and 1.83 codes at tt, ss_cold and ff_hot (hand runs on the extracted core), which leaves about 1.1 codes of the dark level at tt and ff_hot and -1.2 at ss_cold unexplained. The offset costs each agreement run one transient of 3 us.
+
+Planted faults that the read noise does not catch
+-------------------------------------------------
+Three slips in schematic cells were tried as the planted fault that moves a figure of the model, each on a patched copy with bench ``noise`` at the three corners at 85 C. The vbp generator's mirror at 1/0.13 um instead of 1/16 um raised ``read_noise`` to 468.9 uV at ss_cold, the pixel follower at 0.6 um instead of 6 um to 421.4 uV, and the column sink's gate filter resistor at 2.2 um instead of 220 um to 409.3 uV, all under the 500 uV of the row. The mirror at 1/1 um gave 443.0 uV. With the whole vbp generator at minimum length the ring ran too slowly for the bench's windows and the bench failed, which catches nothing in a figure. The front end's noise comes mostly from the drawn V-to-I stage, so the fault belongs in that cell, in its schematic and its layout script together.

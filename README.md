@@ -120,6 +120,20 @@ A flip-flop that holds a zero takes 24.9 fJ a cycle, so the flip-flop rows are a
 
 The clock energy alone takes 44.5 uW of the logic's 45 uW allowance, and 28.8 uW of it is on the ring side, so nothing is left for the combinational logic or the clock tree. At the present ring's row average of about 107 MHz (86.9 MHz at the reset level and 128.4 MHz in the reset window of a row at swing 0.25, from the rows `ring_reset_frequency` and `vco_span` at tt under Results) the total is 36.6 uW.
 
+## Model
+
+The model (`pamvcocolumn/model.py`) fits a cubic to the divider-and-VCO staircase at the trimmed code, adds the counts that the ring's enable adds to every row through its kick on the loop bias (counted on the same bench with the ring enabled as a row enables it), and quantizes each window into tenths of a ring cycle with the phase drawn afresh, the ring's accumulated jitter and the front end's noise seeded. The jitter is Hajimiri's thermal estimate of a single-ended ring with the VCO cell's measured supply power and V_char at its weak-inversion floor of 4 kT/q, and the front end's noise is the CDS rms of `.noise` of pixel, sink, divider and V-to-I stage. Bench `agreement` compares the whole column with it at every corner, bench `noise` gives `read_noise_uv` from it at 85 C with quantization apart, and `make model` writes its ramp histogram, DNL, INL and a noise record of 4000 rows at each corner into `doc/model.rst`.
+
+## Conversion control bench and flow
+
+Bench `logic` (`make logic`) builds the self-checking testbench and the reset test in Icarus. The testbench drives strobes at each of the ten phases and on the edges between them at five ring rates, over-range in both directions, test mode, trim writes in the middle of a row and the eclipse flag inside and outside the signal window, and compares every code with a reference model of the conversion (`verif/conversion_model.sv`). The reset test checks every output for unknown values at every clock edge after reset. The planted fault `logic_bubble` (the phase decoder's bubble correction dropped) fails it.
+
+Bench `flow` (`make flow`) runs the kit's stock OpenROAD flow on the RTL, then OpenSTA on the routed netlist with its parasitics at the slow and fast Liberty views with a 5% derate, with `ring_clk` at 500 MHz, and power at the typical view with `ring_clk` at 126 MHz and the gates' activities from the row's clock edges. The upper ring count, clocked through the prescaler's carry, reaches the falling-edge capture 0.133 ns late at the slow corner, and the clock tree's buffers on the ring side take most of the 164.3 uW, so `setup_slack`, `logic_power` and the goal `column_power_uw` stay in `signoff/pending`.
+
+## Over-range
+
+The `eclipse` detector compares the column with a threshold set by an hv diode against an hv device whose source sits on `col`, so both thresholds move together over process. It is biased while `psel` is high and flags a column below 213, 271 and 330 mV at ss_cold, tt and ff_hot, against a lowest legal level of 489 to 631 mV. The logic takes the flag through the signal window and forces 1023. `make overrange` converts a whole-column row at 2000 times full scale lit through the row, which read 1023 at tt with a column difference of only 70.9 mV (hand run, extracted core).
+
 ## Layout
 
 The divider, the trim bank, the V-to-I stage and the VCO are drawn by short Magic Tcl scripts under `layout/`, and each has a configuration of kind analog in `signoff/` with one row on that cell alone. The column's benches run the divider, the trim bank and the VCO extracted (capacitance only). `make pictures` writes the PNGs in `doc/`.
@@ -133,7 +147,7 @@ The divider, the trim bank, the V-to-I stage and the VCO are drawn by short Magi
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone (8 cores, 23 December 2026, commit e7c1e7d), from the `signoff run` of `signoff/pamvcocolumn.toml`, unless its row names another run. The divider, the trim bank and the VCO are extracted from their layouts (capacitance only), and every other cell is its schematic (xschem netlists with junction areas). The corners are tt (1.2 V, 3.3 V pixel supply, 27 C), ss_cold (1.08 V, 3.15 V, -20 C, resistors and capacitors at wcs) and ff_hot (1.32 V, 3.45 V, 85 C, bcs). Nothing here comes from the Python model, which is not built yet. Every miss is listed in `signoff/pending`.
+Every figure below comes from one whole `.ci/run` on a clean clone (8 cores, 23 December 2026, commit 24645f3), from the `signoff run` of `signoff/pamvcocolumn.toml`, unless its row names another run. The divider, the trim bank and the VCO are extracted from their layouts (capacitance only), and every other cell is its schematic (xschem netlists with junction areas). The corners are tt (1.2 V, 3.3 V pixel supply, 27 C), ss_cold (1.08 V, 3.15 V, -20 C, resistors and capacitors at wcs) and ff_hot (1.32 V, 3.45 V, 85 C, bcs). Rows `model_agreement` and `read_noise` are judged against the Python model, fitted to block runs at the same corner. Every miss is listed in `signoff/pending`.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -143,25 +157,29 @@ Every figure below comes from one whole `.ci/run` on a clean clone (8 cores, 23 
 | trim_step, codes 0, 1 and 2 | <= 1% | 0.84% | 0.79% | 0.91% | `trim_step` |
 | trim_coverage | >= 0% | 3.95% | 2.48% | 12.00% | `trim` |
 | vco_span at the trimmed code | >= 83 MHz | 83.04 MHz | 83.39 MHz | 83.05 MHz | `trim` |
-| inl at the corner's own trim code | <= 5 LSB (stretch 2) | 1.07 LSB | 11.04 LSB | 11.83 LSB | `agreement` |
+| inl at the corner's own trim code | <= 5 LSB (stretch 2) | 1.06 LSB | 11.04 LSB | 11.84 LSB | `agreement` |
 | vco_fmax at -20 C and 85 C | <= 500 MHz | 394.2 to 411.5 MHz | 257.1 to 285.4 MHz | 452.6 to 457.5 MHz | `fmax` |
 | vi_stability, reset level and top of the swing | >= 60 deg | 84.8 to 86.7 deg | 83.4 to 85.8 deg | 86.1 to 87.8 deg | `vi_loop` |
 | vco_startup | <= 200 ns | 90.9 ns | 90.6 ns | 96.8 ns | `vco_start` |
-| read_noise, estimate from .noise without the ring's jitter, all at 85 C | <= 500 uV (stretch 350) | 384.2 uV at 85 C | 404.8 uV at 85 C | 363.3 uV at 85 C | `noise` |
-| power_transistor, both supplies over the pixel row at swing 0.25 | <= 160 uW | 104.4 uW | | | `column` |
+| read_noise, estimate from .noise and the ring's jitter in the model, all at 85 C | <= 500 uV (stretch 350) | 386.8 uV at 85 C | 409.9 uV at 85 C | 365.1 uV at 85 C | `noise` |
+| power_transistor, both supplies over the pixel row at swing 0.25 | <= 160 uW | 104.7 uW | | | `column` |
+| logic_power, stock OpenROAD flow, typical Liberty | <= 160 uW | 164.3 uW | | | `flow` |
+| setup_slack and hold_slack at slow and fast, 5% derate | >= 0 ns | setup -0.133 ns (slow), 0.521 ns (fast); hold 0.170 ns (slow), 0.070 ns (fast) | | | `flow` |
+| route_violations | 0 | 0 | | | `flow` |
+| logic_bench and logic_reset | 0 | 0 failures in 557568 checks, 0 unknown outputs | | | `logic` |
 | convert_typical, mid-scale row at the nominal code 5 | +-25 LSB | +1.25 LSB | | | `column` |
-| convert, mid-scale row at the corner's trim code | +-8 LSB | +1.25 LSB (read 511) | +19.82 LSB (read 529) | -18.36 LSB (read 491) | `agreement` |
-| model_agreement, straight-line stand-in for the model | +-4 LSB | +3.01 LSB | +20.27 LSB | -17.14 LSB | `agreement` |
+| convert, mid-scale row at the corner's trim code | +-8 LSB | +1.25 LSB (read 511) | +18.82 LSB (read 528) | -18.36 LSB (read 491) | `agreement` |
+| model_agreement, against the model | +-4 LSB | +1.10 LSB | -1.33 LSB | +3.42 LSB | `agreement` |
 
-The agreement run trims each corner, takes the staircase at the code that its trim leaves, and converts three pixel rows there. Its rows read as follows (code, column swing and error against the straight line through the gain measured at that code):
+The agreement run trims each corner, takes the staircase at the code that its trim leaves, and converts three pixel rows there. Its rows read as follows (code, column swing and error against the model, whose offset for the enable's kick came to 1.91, 1.30 and 1.83 codes):
 
 | Corner | Dark | Mid-scale | Near full scale |
 |---|---|---|---|
-| tt, code 5 | 11 (-0.01 mV, +3.01) | 511 (250.88 mV, +1.55) | 955 (473.93 mV, -0.29) |
-| ss_cold, code 58 | 9 (-0.02 mV, +1.03) | 529 (250.59 mV, +20.27) | 959 (473.53 mV, +4.78) |
-| ff_hot, code 15 | 11 (-0.02 mV, +3.05) | 491 (250.68 mV, -17.14) | 952 (473.34 mV, -0.38) |
+| tt, code 5 | 11 (-0.01 mV, +1.10) | 511 (250.88 mV, +0.32) | 955 (473.93 mV, +0.03) |
+| ss_cold, code 58 | 8 (-0.06 mV, -1.18) | 528 (250.59 mV, -0.57) | 959 (473.53 mV, -1.33) |
+| ff_hot, code 15 | 11 (-0.03 mV, +1.21) | 491 (250.68 mV, +0.81) | 953 (473.34 mV, +3.42) |
 
-At ss_cold and ff_hot the mid-scale miss is the bow of the first ring's tuning curve, about 1.6 times its INL, in opposite directions at the two corners. The dark rows read 1 to 3 codes above the pedestal, part of which comes from the loop bias's recovery after the ring's enable in the column (design failure "Loop bias after the ring's enable"). The divider-and-VCO bench starts its ring without that kick and reads the settled curve, so the gain that it measures at a code is 0.2 to 0.3% lower than before, and at tt the trim now lands the column's gain nearer the target (near-full-scale error -0.29 LSB against -2.79).
+The model carries the bow of the first ring's tuning curve, so the column agrees with it at every corner, while `convert`, taken against 2.0 codes/mV, misses by about 1.6 times the INL at ss_cold and ff_hot, in opposite directions. The model's offset for the enable's kick leaves about 1.1 codes of the dark level at tt and ff_hot and -1.2 at ss_cold (design failure "Dark rows above the model's pedestal").
 
 The project's own rows, from the same run:
 
@@ -171,7 +189,11 @@ The project's own rows, from the same run:
 | pixel_dark, column swing of a dark pixel | +-2 mV | 0.01 mV | 0.004 mV | 0.01 mV | `pixel` |
 | sink_headroom, full-scale column above 0.45 V | >= 0 | 108.6 mV | 41.0 mV | 182.3 mV | `pixel` |
 | follower_gain | >= 0.8 | 0.837 | 0.834 | 0.838 | `pixel` |
-| test_path_gain, test-mode row at the nominal code | 1.98 to 2.02 codes/mV | 1.9975 (code 795 for 394.0 mV) | | | `column` |
+| test_path_gain, test-mode row at the nominal code | 1.98 to 2.02 codes/mV | 1.995 | | | `column` |
+| eclipse_dark, eclipse_full_scale, eclipse_200x, eclipse_2000x | flags 0, 0, 1, 1 | 0, 0, 1, 1 | 0, 0, 1, 1 | 0, 0, 1, 1 | `eclipse` |
+| eclipse_margin, threshold below the lowest legal level | >= 100 mV | 285.3 mV | 276.4 mV | 301.3 mV | `eclipse` |
+| eclipse_floor_margin, threshold above the column at 200 and 2000 times full scale | >= 100 mV | 270.1 mV | 212.2 mV | 327.9 mV | `eclipse` |
+| eclipse_power | <= 3 uW | 0.52 uW | | | `eclipse` |
 | replica_impedance at 100 kHz | <= 20 kOhm | 11.2 kOhm | 11.7 kOhm | 10.8 kOhm | `ring` |
 | ring_supply, code moved per mV of `vdd` | +-0.2 LSB/mV | -0.86 | +0.45 | -0.67 | `ring` |
 | ring_inl, frequency against stage current | <= 1.5 LSB | 1.61 LSB | 9.52 LSB | 8.65 LSB | `ring` |
@@ -185,23 +207,25 @@ The span's end deficit d, which the trim measures at code 0, read 0.30%, -0.15% 
 
 ### Run time
 
-The whole `.ci/run` took 17.7 minutes of wall time on a clean clone with 8 cores and 124.3 core-minutes of CPU time (user and system time of every process that it started). Each bench's core-minutes below add up the CPU time of every ngspice process of the bench in that run, sampled every 5 s, 119.6 core-minutes in all. One one-row transient of the whole column (the agreement run's rows) took 4.4 to 4.8 minutes, 4.53 minutes in the median, so the run took 27.4 rows of CPU time (26.4 for ngspice alone) against the budget of 20.
+The whole `.ci/run` took 21.6 minutes of wall time on a clean clone with 8 cores and 153.0 core-minutes of CPU time (user and system time of every process that it started). Each bench's core-minutes below add up the CPU time of every ngspice process of the bench in that run, sampled every 5 s, 145.2 core-minutes in all. One one-row transient of the whole column (the agreement run's rows) took 5.0 to 5.5 minutes, 5.21 minutes in the median, so the run took 29.4 rows of CPU time (27.9 for ngspice alone) against the budget of 20.
 
 | Bench | Runs | Minutes per run | Core-minutes | Rows |
 |---|---|---|---|---|
-| `trim` (codes 0 and 63, then the check, one session a run) | 23 | 1.8 to 1.9 | 42.1 | 9.3 |
-| `agreement`: three rows | 9 | 4.4 to 4.8 | 41.2 | 9.1 |
-| `agreement`: trim search with the staircase in its check | 3 | 3.2 to 3.4 | 9.9 | 2.2 |
-| `column` (pixel row, then test row) | 1 | 8.7 | 8.7 | 1.9 |
-| `ring` | 3 | 1.5 to 1.6 | 4.6 | 1.0 |
-| `trim_step` (codes 0, 1 and 2) | 3 | 1.2 to 1.3 | 3.7 | 0.8 |
-| `fmax` | 6 | 0.5 to 0.7 | 3.6 | 0.8 |
-| `vco_cell` (VCO's own configuration) | 3 | 0.8 to 1.0 | 2.7 | 0.6 |
-| `vco_start` | 3 | 0.8 to 0.9 | 2.5 | 0.6 |
-| `pixel`, `pixel_soft_reset`, `noise`, `vi_loop`, the other drawn cells | 14 | under 0.2 | 0.4 | 0.1 |
-| Yosys, Icarus, Magic, netgen, pytest and Python | | | 4.7 | 1.0 |
+| `agreement`: three rows | 9 | 5.0 to 5.5 | 46.8 | 9.0 |
+| `trim` (codes 0 and 63, then the check, one session a run) | 23 | 1.9 to 2.3 | 46.2 | 8.9 |
+| `agreement`: trim search with the staircase in its check, and the enable's offset | 3 | 6.1 to 6.4 | 18.9 | 3.6 |
+| `column` (pixel row, then test row) | 1 | 9.8 | 9.8 | 1.9 |
+| `trim_step` (codes 0, 1 and 2) | 3 | 1.5 to 1.7 | 4.8 | 0.9 |
+| `ring` | 3 | 1.5 to 1.7 | 4.7 | 0.9 |
+| `fmax` | 6 | 0.7 to 0.8 | 4.3 | 0.8 |
+| `vco_start` | 3 | 1.0 | 2.9 | 0.6 |
+| `vco_cell` (VCO's own configuration) | 3 | 0.8 to 1.1 | 2.8 | 0.5 |
+| `noise` (.noise and a transient for the ring's jitter) | 3 | 0.8 | 2.3 | 0.4 |
+| `eclipse` | 3 | 0.3 | 1.0 | 0.2 |
+| `pixel`, `pixel_soft_reset`, `vi_loop`, the other drawn cells | 10 | under 0.2 | 0.8 | 0.2 |
+| OpenROAD (`flow`, 3.5 minutes), Icarus, Yosys, Magic, netgen, pytest and Python | | | 7.8 | 1.5 |
 
-The run of commit ef0b502 took 170.6 ngspice core-minutes and 31.4 rows. The divider-and-VCO bench now starts its ring without the enable's kick on the loop bias, drives its levels in rising order and sizes each slot from the ring's frequency (design failure "Shorter slots once the loop bias is settled"), so a trim search takes 1.8 instead of 3.1 minutes, and the agreement run takes its staircase in the transient of the code that its search checks. The rows are fixed by the specification's three corners and three levels, and with the column's two rows they make 11 of the 20. The 20 mismatch samples of `trim` take 8.1 rows by themselves, three transients of about 0.7 us each on the 170 devices of the divider, bank, VCO and latch input, which no bench timing removes (`ci_time` in `signoff/pending`).
+The run of commit ef0b502 took 170.6 ngspice core-minutes and 31.4 rows, and that of e7c1e7d 119.6 and 26.4. Since then the divider-and-VCO bench starts its ring without the enable's kick on the loop bias, drives its levels in rising order and sizes each slot from the ring's frequency (design failure "Shorter slots once the loop bias is settled"), so a trim search takes about 2 instead of 3.1 minutes, and the agreement run takes its staircase in the transient of the code that its search checks. The model's offset for the enable's kick then added a transient of 3 us to each agreement run, and the logic, the flow, the eclipse detector and the model's noise bench came in. The rows are fixed by the specification's three corners and three levels, and with the column's two rows they make 11 of the 20. The 20 mismatch samples of `trim` take 8 rows by themselves, three transients of about 0.7 us each on the 170 devices of the divider, bank, VCO and latch input, which no bench timing removes (`ci_time` in `signoff/pending`).
 
 ## Fresh machine
 
@@ -211,13 +235,13 @@ The main job converts dark, mid-scale and near-full-scale pixels with the whole 
 make deps column
 ```
 
-The tests build everything from source, draw the cells, run `signoff run` on every configuration in `signoff/` (the column, the divider, the trim bank, the V-to-I stage and the VCO), the project's pytest and the Icarus testbench of the conversion control, print a Yosys count of the flip-flops on each clock, and print `signoff/pending`:
+The tests build everything from source, draw the cells, run `signoff run` on every configuration in `signoff/` (the column, the divider, the trim bank, the V-to-I stage and the VCO), the project's pytest, whose `signoff run` of the column also runs the logic's testbench and reset test and the stock OpenROAD flow, print a Yosys count of the flip-flops on each clock, and print `signoff/pending`:
 
 ```
 make deps test
 ```
 
-`make deps` installs Debian's `make` and `patch` and the Python package with pytest. `.ci/run` runs the same two steps. Outside CI, `make trim` runs the production trim at the three locked corners into `doc/production_trim.rst`, and `make crossings` (about 12 minutes on 8 cores) rewrites `doc/crossings.rst`.
+`make deps` installs Debian's `make` and `patch` and the Python package with pytest. `.ci/run` runs the same two steps. Outside CI, `make trim` runs the production trim at the three locked corners into `doc/production_trim.rst`, `make crossings` (about 12 minutes on 8 cores) rewrites `doc/crossings.rst`, `make model` writes `doc/model.rst`, `make overrange` converts a row at 2000 times full scale, and `make plots` draws the datasheet's plots from the last `make test` and `make model`.
 
 ## Tools
 
@@ -229,6 +253,8 @@ make deps test
 | xschem | netlists of the leaf cells |
 | Magic, Netgen, KLayout | drawn cells, their extraction, LVS and pictures |
 | Yosys with `read_slang` | flip-flop count of the conversion control |
+| OpenROAD flow scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) | the stock flow of the conversion control, bench `flow` |
+| matplotlib (`make plots` only) | the datasheet's plots |
 | Python 3 with NumPy and pytest | measurements, post-processing of benches, the `agreement` and `trim` benches, which drive ngspice in pipe mode |
 | IHP SG13G2 open PDK under `$PDK_ROOT` | device models, standard cells |
 
@@ -236,13 +262,13 @@ make deps test
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: `pixel`, `col_sink`, `test_switch`, `level_shifter`, `divider`, `trim_bank`, `vco_bias`, `vi_stage`, `ring_core`, `vco`, `phase_latch` |
+| `xschem/` | leaf cells: `pixel`, `col_sink`, `test_switch`, `level_shifter`, `divider`, `trim_bank`, `vco_bias`, `vi_stage`, `ring_core`, `vco`, `phase_latch`, `eclipse` |
 | `spice/` | `column.spice` (the column), `logic.spice` (co-simulation wrapper), bench-side `photodiode.spice`, `row_driver.spice` and the drivers' stand-ins `bench_drivers.spice` |
 | `benches/` | ngspice decks of the sign-off benches and their shared fixtures |
-| `rtl/`, `verif/` | conversion control and its Icarus testbench |
-| `flow/` | Yosys script of the flip-flop count |
+| `rtl/`, `verif/` | conversion control, its self-checking testbench around a reference model and its reset test |
+| `flow/` | configuration and scripts of the stock OpenROAD flow, and the Yosys script of the flip-flop count |
 | `layout/` | Magic Tcl scripts of the drawn cells and the picture script |
-| `pamvcocolumn/` | Python measurements, the trim, the divider-and-VCO session, the crossings and the `agreement` and `trim` command benches |
+| `pamvcocolumn/` | Python model, measurements, the trim, the divider-and-VCO session, the crossings, and the command benches (`agreement`, `trim`, `trim_step`, `noise`, `logic`, `flow`) |
 | `tests/` | pytest, its cases and the planted faults |
 | `signoff/` | configuration, the copy of the locked limits, `pending` |
-| `doc/` | design review, design failures, untrimmed gain spread, crossings and production-trim records, layout pictures |
+| `doc/` | datasheet and its plot script, design review, design failures, untrimmed gain spread, crossings, production-trim and model records, layout pictures |
