@@ -363,3 +363,11 @@ With the model fitted to the staircase of the divider-and-VCO bench, whose ring 
 Planted faults that the read noise does not catch
 -------------------------------------------------
 Three slips in schematic cells were tried as the planted fault that moves a figure of the model, each on a patched copy with bench ``noise`` at the three corners at 85 C. The vbp generator's mirror at 1/0.13 um instead of 1/16 um raised ``read_noise`` to 468.9 uV at ss_cold, the pixel follower at 0.6 um instead of 6 um to 421.4 uV, and the column sink's gate filter resistor at 2.2 um instead of 220 um to 409.3 uV, all under the 500 uV of the row. The mirror at 1/1 um gave 443.0 uV. With the whole vbp generator at minimum length the ring ran too slowly for the bench's windows and the bench failed, which catches nothing in a figure. The front end's noise comes mostly from the drawn V-to-I stage, so the fault belongs in that cell, in its schematic and its layout script together.
+
+Eclipse flag glitch at the enable
+---------------------------------
+The first detector switched its two long bias devices off by their gates. The enable's edge coupled through those gates, pulled ``detect`` to -0.2 V and raised ``flag`` for about 60 ns in cycles 0 to 3 at ff_hot. The switch now sits in their sources, so the edge never reaches the long gates, and ``flag`` stays within 0.13 mV of ground over a dark row (bench ``eclipse``, schematic, hand runs).
+
+Ring counter late at 500 MHz
+----------------------------
+Through the stock flow the upper ring count, clocked through the prescaler's carry, reaches the falling-edge capture 0.133 ns after its half cycle at the slow corner with 5% derate, when ``ring_clk`` is timed at the 500 MHz that row ``vco_fmax`` allows (bench ``flow``, routed and extracted, whole CI run of 24645f3). The counter's RTL was sized for 350 MHz. The logic's power came to 164.3 uW, most of it in the clock tree's buffers on the ring side. Neither is fixed: the capture of the upper count and the ring side's clock tree need a rework, and both rows stay in ``signoff/pending``.
