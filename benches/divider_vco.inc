@@ -68,8 +68,9 @@ ct5 trim5 0 1.8f
 * the ring enabled since long before: at the operating point the core stalls at mid-rail, and a 1 ns low pulse
 * on en resets its first node and starts it while the V-to-I loop stays near its own operating point. An enable
 * from reset kicks vbp by 2.3 to 2.7 mV through the loop bias device's channel charge, and vbp recovers with
-* a time constant of 0.6 to 0.75 us; every row of the column carries that kick the same way, as a pedestal,
-* so the gain is the settled curve's, which this start gives within 0.03 mV of vbp
+* a time constant of 0.6 to 0.75 us; only the first row after vco_en rises carries that kick, as an offset
+* with no gain (back-to-back rows hold vco_en high), so the gain is the settled curve's, which this start gives
+* within 0.03 mV of vbp
 * with kick=1 the ring is enabled from reset at enable_at instead, as a row of the column enables it
 .param kick=0 enable_at=3n
 ven en_n 0 pwl(0 {vdd*kick} 2n {vdd*kick} 2.1n {vdd} {enable_at} {vdd} {enable_at+0.1n} 0)

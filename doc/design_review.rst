@@ -187,3 +187,8 @@ The plan of the column was reviewed before any design work by reading the requir
      - medium
      - The rework is funded by a low-current replica with a buffer. Neither is built yet.
      - Rows ``power_transistor`` and ``logic_power``, the goal ``column_power_uw``.
+   * - G1
+     - Documents held every row to carry the enable's kick, gave no power-up wait, and blamed the supply alone for the bcs miss.
+     - medium
+     - Corrected: first row only, power-up unmeasured, bcs passives too.
+     - None: one-row benches from a DC start.

@@ -7,12 +7,12 @@ again, so with the tuning curve f(v) of the column's step v above the level wher
     diff     = N_reset - N_signal,  about 10 T (f(v) - f(0))
     code     = min(max(diff + 8, 0), 1023)
 
-plus the offset that the enable's kick on the loop bias adds to every row, counted on the divider-and-VCO bench
-with the ring enabled from reset as a row enables it. f is a cubic fit to the divider-and-VCO staircase at the
-trimmed code, and a code k scales its part above f(0)
-by g(k) / g(k_trim), with g linear in k between the measured gains. Each window adds the ring's accumulated
-jitter, sigma_phi = f kappa sqrt(T) cycles, with kappa from the ring's power (thermal noise of a single-ended
-ring, an estimate)
+plus the offset that the enable's kick on the loop bias adds to the first row after vco_en rises (back-to-back
+rows hold vco_en high and lack it), counted on the divider-and-VCO bench with the ring enabled from reset as a row
+enables it. f is a cubic fit to the divider-and-VCO staircase at the trimmed code, and a code k scales its part
+above f(0) by g(k) / g(k_trim), with g linear in k between the measured gains. Each window adds the ring's
+accumulated jitter, sigma_phi = f kappa sqrt(T) cycles, with kappa from the ring's power (thermal noise of a
+single-ended ring, an estimate)
 
     kappa^2 = 8 / (3 eta) x k T / P x V_DD / V_char
 
