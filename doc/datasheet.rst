@@ -102,7 +102,7 @@ A row is 150 cycles of ``clk``. Both windows are 60 cycles (1.2 us).
 
 In test mode ``psel`` and ``prst`` stay low, the sink is off and ``vtest`` drives the column, lower level up to cycle 75 and higher level from cycle 76.
 
-The replica bias settles for several microseconds after power-up, so rows started in that time are not valid. A row started 1.2 us after a 100 ns ramp of every supply failed (tt, a transient outside the project's benches). The time to the first valid row is not measured.
+The replica bias settles for several microseconds after power-up, so rows started in that time are not valid. A row started 1.2 us after a 100 ns ramp of every supply failed (tt, a transient outside the project's benches whose netlist is not recorded). The time to the first valid row is not measured.
 
 Performance
 -----------

@@ -333,7 +333,7 @@ Loop bias after the ring's enable
 ---------------------------------
 On the divider-and-VCO bench the first levels read slow: 0.41% at 0.106 V and 0.19% at 0.394 V at tt against the same levels late in a 5 us transient. ``vbp`` falls by 2.3 to 2.7 mV when the ring is enabled and recovers with a time constant of about 0.6 us at every corner, while ``vg`` stays within 0.01 mV. The ring carries the tail as an offset common to every level, about -0.7 MHz at the enable at tt, so a gain taken from two levels 270 ns apart reads 0.30%, 0.23% and 0.17% above the settled curve at tt, ss_cold and ff_hot. A hold of 2.25 us at the reset level after the enable, with ``drst`` released at 100 ns, brought gain and span within 0.025% of the settled curve at tt and ss_cold, but it triples every transient. Releasing ``drst`` at the end of such a hold moved the gain by a further 0.22% at ss_cold, because ``vg`` then freezes at the settled ``vbias`` instead of the kicked one. In the first row after the enable the same tail falls on the signal window more than on the reset window. The fix belongs in the bias (a stiffer or buffered ``vbp``) and is open.
 
-The kick comes from the loop bias device of the V-to-I stage: with ``vbp`` of the stage fed from an ideal copy of ``vbp`` the tail was gone (hand run at tt, schematic bias). While the ring is off, ``en`` pulls the loop's ``drive`` node to vdd, and the bias device, 1/8 um, sits in triode; at the enable it enters saturation and its gate charge changes by about a third of its channel charge, some 5 fC on the 2 pF of ``vbp`` (most of it the replica's 32/8 um gate). Only the first row after ``vco_en`` rises takes the kick, which adds an offset to that row and no gain. In rows read back to back the conversion control holds ``vco_en`` high, and every later row lacks the offset. The divider-and-VCO bench now starts the ring as if it had been enabled long before: at the operating point ``en`` is high and the core stalls at mid-rail, and a 1 ns low pulse on ``en`` resets its first node and starts it. ``vbp`` then stays within 0.03 mV and the ring's frequency is flat within 0.02e-4 from 300 ns to 1 us at tt. The block benches read the settled curve: d is 0.30%, -0.15% and 0.09% at tt, ss_cold and ff_hot (bench ``trim``, signoff sim at three corners, extracted core), and the tuning-curve INL at tt fell from 2.08 to 1.07 LSB (bench ``agreement`` at tt). The first row of a run still carries the kick, as an offset, and every later row reads about that much lower than the first (1.91, 1.30 and 1.83 codes at tt, ss_cold and ff_hot).
+The kick comes from the loop bias device of the V-to-I stage: with ``vbp`` of the stage fed from an ideal copy of ``vbp`` the tail was gone (hand run at tt, schematic bias). While the ring is off, ``en`` pulls the loop's ``drive`` node to vdd, and the bias device, 1/8 um, sits in triode; at the enable it enters saturation and its gate charge changes by about a third of its channel charge, some 5 fC on the 2 pF of ``vbp`` (most of it the replica's 32/8 um gate). Only the first row after ``vco_en`` rises takes the kick, which adds an offset to that row and no gain. In rows read back to back the conversion control holds ``vco_en`` high, and every later row lacks the offset. The divider-and-VCO bench now starts the ring as if it had been enabled long before: at the operating point ``en`` is high and the core stalls at mid-rail, and a 1 ns low pulse on ``en`` resets its first node and starts it. ``vbp`` then stays within 0.03 mV and the ring's frequency is flat within 0.02e-4 from 300 ns to 1 us at tt. The block benches read the settled curve: d is 0.30%, -0.15% and 0.09% at tt, ss_cold and ff_hot (bench ``trim``, signoff sim at three corners, extracted core), and the tuning-curve INL at tt fell from 2.08 to 1.07 LSB (bench ``agreement`` at tt). The first row of a run still carries the kick, as an offset, and every later row reads about that much lower than the first (1.91, 1.30 and 1.83 codes at tt, ss_cold and ff_hot, hand runs on the extracted core, design failure "Dark rows above the model's pedestal").
 
 Crossing misplaced by meas
 --------------------------

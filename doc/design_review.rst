@@ -191,4 +191,4 @@ The plan of the column was reviewed before any design work by reading the requir
      - Documents held every row to carry the enable's kick, gave no power-up wait, and blamed the supply alone for the bcs miss.
      - medium
      - Corrected: first row only, power-up unmeasured, bcs passives too.
-     - None: one-row benches from a DC start.
+     - None: no bench runs these cases.

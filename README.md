@@ -64,7 +64,7 @@ One row is 150 cycles of the 20 ns clock. Both windows are exactly 60 cycles.
 
 In test mode `psel` and `prst` stay low, the sink is off and the test switch connects `vtest` to the column. The tester drives the lower level up to cycle 75 and the higher level from cycle 76.
 
-The replica bias settles for several microseconds after power-up, so rows started in that time are not valid. A row started 1.2 us after a 100 ns ramp of every supply failed (tt, a transient outside the project's benches). The time to the first valid row is not measured.
+The replica bias settles for several microseconds after power-up, so rows started in that time are not valid. A row started 1.2 us after a 100 ns ramp of every supply failed (tt, a transient outside the project's benches whose netlist is not recorded). The time to the first valid row is not measured.
 
 ## Row driver
 
@@ -126,7 +126,7 @@ The clock energy alone takes 44.5 uW of the logic's 45 uW allowance, and 28.8 uW
 
 The model (`pamvcocolumn/model.py`) fits a cubic to the divider-and-VCO staircase at the trimmed code, adds the counts that the ring's enable adds to a row through its kick on the loop bias (counted on the same bench with the ring enabled as a row enables it), and quantizes each window into tenths of a ring cycle with the phase drawn afresh, the ring's accumulated jitter and the front end's noise seeded. The jitter is Hajimiri's thermal estimate of a single-ended ring with the VCO cell's measured supply power and V_char at its weak-inversion floor of 4 kT/q, and the front end's noise is the CDS rms of `.noise` of pixel, sink, divider and V-to-I stage. Bench `agreement` compares the whole column with it at every corner, bench `noise` gives `read_noise_uv` from it at 85 C with quantization apart, and `make model` writes its ramp histogram, DNL, INL and a noise record of 4000 rows at each corner into `doc/model.rst`.
 
-Only the first row after `vco_en` rises carries the kick. In rows read back to back the conversion control holds `vco_en` high, so every later row lacks the offset (1.91, 1.30 and 1.83 codes at tt, ss_cold and ff_hot) and reads about that much lower than the model and than the first row. Every bench of the project is a one-row transient, so none of them measures a later row.
+Only the first row after `vco_en` rises carries the kick. In rows read back to back the conversion control holds `vco_en` high, so every later row lacks the offset (1.91, 1.30 and 1.83 codes at tt, ss_cold and ff_hot, agreement run of the whole CI run of 24645f3, extracted core) and reads about that much lower than the model and than the first row. Bench `column` converts its test row right after its pixel row, so that row (row `test_path_gain`) is the one conversion of the benches that lacks the offset. Every other conversion is the first row of its own transient, and no bench compares a later row with the model or with a first row.
 
 ## Conversion control bench and flow
 
@@ -207,7 +207,7 @@ In the test row the column stepped 394.0 mV for the tester's 394.0 mV, and the s
 
 The span's end deficit d, which the trim measures at code 0, read 0.30%, -0.15% and 0.09% at the trimmed codes of tt, ss_cold and ff_hot. That is the tuning curve's cubic term (0.29%, -0.16% and 0.11% from a settled staircase of 21 levels, design failure "End deficit of the span"). The 0.50%, 0.01% and 0.30% of the run before came from the loop bias's recovery after the ring's enable and from the settling of a fall to the reset level, which the bench no longer has.
 
-`make trim` (production trim through the test input, whole column, divider, bank and VCO extracted, run before the last change of the divider-and-VCO fixture, which it does not use) chose codes 5, 58 and 15 at tt, ss_cold and ff_hot and measured 2.000, 1.997 and 2.000 codes/mV there, with spans of 83.17, 83.25 and 83.42 MHz. At ss_cold its check at code 57 missed and it stepped to 58 (`doc/production_trim.rst`). `make crossings` (`doc/crossings.rst`, same core, run before the fixture's stand-ins and its present level timing) meets every block row at the six crossings, trims inside the bank wherever the bank reaches the target, and finds the gain at code 0 already 17.7% and 4.4% above the target at ff_hot_low and tt_low_bcs, both with bcs passives. The bank fails to reach the target with typical transistors and bcs passives at nominal supply as well (a case at 1.2 V and 27 C failed, a transient on transistors outside the project's benches), so the supply is not the sole cause. A trim made at 27 C moves the gain by -1.99% at -20 C and +0.39% at 85 C at the same code. The spread by its parts is in `doc/gain_spread.rst`.
+`make trim` (production trim through the test input, whole column, divider, bank and VCO extracted, run before the last change of the divider-and-VCO fixture, which it does not use) chose codes 5, 58 and 15 at tt, ss_cold and ff_hot and measured 2.000, 1.997 and 2.000 codes/mV there, with spans of 83.17, 83.25 and 83.42 MHz. At ss_cold its check at code 57 missed and it stepped to 58 (`doc/production_trim.rst`). `make crossings` (`doc/crossings.rst`, same core, run before the fixture's stand-ins and its present level timing) meets every block row at the six crossings, trims inside the bank wherever the bank reaches the target, and finds the gain at code 0 already 17.7% and 4.4% above the target at ff_hot_low and tt_low_bcs, both with bcs passives. The bank fails to reach the target with typical transistors and bcs passives at nominal supply as well (a case at 1.2 V and 27 C failed, a transient outside the project's benches whose netlist is not recorded), so the supply is not the sole cause. A trim made at 27 C moves the gain by -1.99% at -20 C and +0.39% at 85 C at the same code. The spread by its parts is in `doc/gain_spread.rst`.
 
 ### Run time
 
