@@ -176,7 +176,7 @@ The plan of the column was reviewed before any design work by reading the requir
      - The CPU table assumed run times that the measured runs did not have, so the plan came to 350 to 470 core-minutes.
      - high
      - The budget is counted in rows of the same run. The bench's own drivers became stand-ins with the measured impedance of the kit cells, and ``trim_step`` runs only the codes where a step can be largest. The levels of the block benches keep 270 ns, because the loop bias still recovers after the ring's enable.
-     - The README's table of core-minutes by bench and the minutes of one row, from a whole run: 21.6 minutes and 29.4 rows on 8 cores (commit 24645f3), above the 20 rows of the budget, and listed in ``signoff/pending`` (``ci_time``). The block benches' slots were shortened once the ring started without the enable's kick (design failure "Shorter slots once the loop bias is settled").
+     - The README's table of core-minutes by bench and the minutes of one row, from a whole run: 27.7 minutes and 29.6 rows on 8 cores (commit 24d1c83), above the 20 rows of the budget, and listed in ``signoff/pending`` (``ci_time``). The block benches' slots were shortened once the ring started without the enable's kick (design failure "Shorter slots once the loop bias is settled").
    * - F4
      - With the trim search on the divider-and-VCO bench no CI run exercised the test switch, the sink's enable or the logic's test mode, and a search that did not settle would have left ``inl`` without a figure.
      - medium-high

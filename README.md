@@ -211,25 +211,27 @@ The span's end deficit d, which the trim measures at code 0, read 0.30%, -0.15% 
 
 ### Run time
 
-The whole `.ci/run` took 21.6 minutes of wall time on a clean clone with 8 cores and 153.0 core-minutes of CPU time (user and system time of every process that it started). Each bench's core-minutes below add up the CPU time of every ngspice process of the bench in that run, sampled every 5 s, 145.2 core-minutes in all. One one-row transient of the whole column (the agreement run's rows) took 5.0 to 5.5 minutes, 5.21 minutes in the median, so the run took 29.4 rows of CPU time (27.9 for ngspice alone) against the budget of 20.
+The whole `.ci/run` of commit 24d1c83 took 27.7 minutes of wall time on a clean clone with 8 cores and 195.5 core-minutes of CPU time (user and system time of every process that it started). Each bench's core-minutes below add up the CPU time of every ngspice process of the bench in that run, sampled every 5 s, 186.1 core-minutes in all. One one-row transient of the whole column (the agreement run's rows) took 6.4 to 7.1 minutes, 6.61 minutes in the median, so the run took 29.6 rows of CPU time (28.1 for ngspice alone) against the budget of 20. On 2 cores of the same speed the run would take at least 98 minutes of wall time.
 
 | Bench | Runs | Minutes per run | Core-minutes | Rows |
 |---|---|---|---|---|
-| `agreement`: three rows | 9 | 5.0 to 5.5 | 46.8 | 9.0 |
-| `trim` (codes 0 and 63, then the check, one session a run) | 23 | 1.9 to 2.3 | 46.2 | 8.9 |
-| `agreement`: trim search with the staircase in its check, and the enable's offset | 3 | 6.1 to 6.4 | 18.9 | 3.6 |
-| `column` (pixel row, then test row) | 1 | 9.8 | 9.8 | 1.9 |
-| `trim_step` (codes 0, 1 and 2) | 3 | 1.5 to 1.7 | 4.8 | 0.9 |
-| `ring` | 3 | 1.5 to 1.7 | 4.7 | 0.9 |
-| `fmax` | 6 | 0.7 to 0.8 | 4.3 | 0.8 |
-| `vco_start` | 3 | 1.0 | 2.9 | 0.6 |
-| `vco_cell` (VCO's own configuration) | 3 | 0.8 to 1.1 | 2.8 | 0.5 |
-| `noise` (.noise and a transient for the ring's jitter) | 3 | 0.8 | 2.3 | 0.4 |
-| `eclipse` | 3 | 0.3 | 1.0 | 0.2 |
-| `pixel`, `pixel_soft_reset`, `vi_loop`, the other drawn cells | 10 | under 0.2 | 0.8 | 0.2 |
-| OpenROAD (`flow`, 3.5 minutes), Icarus, Yosys, Magic, netgen, pytest and Python | | | 7.8 | 1.5 |
+| `agreement`: three rows | 9 | 6.4 to 7.1 | 59.9 | 9.1 |
+| `trim` (codes 0 and 63, then the check, one session a run) | 23 | 2.3 to 2.9 | 59.0 | 8.9 |
+| `agreement`: trim search with the staircase in its check, and the enable's offset | 3 | 8.1 to 8.5 | 24.8 | 3.7 |
+| `column` (pixel row, then test row) | 1 | 12.7 | 12.7 | 1.9 |
+| `ring` | 3 | 2.1 to 2.2 | 6.4 | 1.0 |
+| `trim_step` (codes 0, 1 and 2) | 3 | 1.8 to 1.9 | 5.5 | 0.8 |
+| `fmax` | 6 | 0.8 to 1.0 | 5.3 | 0.8 |
+| `vco_cell` (VCO's own configuration) | 3 | 1.2 to 1.4 | 3.9 | 0.6 |
+| `vco_start` | 3 | 1.1 to 1.2 | 3.4 | 0.5 |
+| `noise` (.noise and a transient for the ring's jitter) | 3 | 1.0 | 3.0 | 0.4 |
+| `eclipse` | 3 | 0.4 | 1.3 | 0.2 |
+| `pixel`, `pixel_soft_reset`, `vi_loop`, the other drawn cells (10 runs seen by the 5 s sampling) | 10 | under 0.2 | 0.9 | 0.1 |
+| OpenROAD (`flow`, 3.5 minutes), Icarus, Yosys, Magic, netgen, pytest and Python | | | 9.4 | 1.4 |
 
-The run of commit ef0b502 took 170.6 ngspice core-minutes and 31.4 rows, and that of e7c1e7d 119.6 and 26.4. Since then the divider-and-VCO bench starts its ring without the enable's kick on the loop bias, drives its levels in rising order and sizes each slot from the ring's frequency (design failure "Shorter slots once the loop bias is settled"), so a trim search takes about 2 instead of 3.1 minutes, and the agreement run takes its staircase in the transient of the code that its search checks. The model's offset for the enable's kick then added a transient of 3 us to each agreement run, and the logic, the flow, the eclipse detector and the model's noise bench came in. The rows are fixed by the specification's three corners and three levels, and with the column's two rows they make 11 of the 20. The 20 mismatch samples of `trim` take 8 rows by themselves, three transients of about 0.7 us each on the 170 devices of the divider, bank, VCO and latch input, which no bench timing removes (`ci_time` in `signoff/pending`).
+The run of commit 24645f3, with the same benches, took 21.6 minutes, 153.0 core-minutes and 29.4 rows, with a median row of 5.21 minutes, so every bench's minutes grew by about a quarter while the rows stayed within 0.2.
+
+The run of commit ef0b502 took 170.6 ngspice core-minutes and 31.4 rows, and that of e7c1e7d 119.6 and 26.4. Since then the divider-and-VCO bench starts its ring without the enable's kick on the loop bias, drives its levels in rising order and sizes each slot from the ring's frequency (design failure "Shorter slots once the loop bias is settled"), so a trim search took about 2 instead of 3.1 minutes on the machine of those runs, and the agreement run takes its staircase in the transient of the code that its search checks. The model's offset for the enable's kick then added a transient of 3 us to each agreement run, and the logic, the flow, the eclipse detector and the model's noise bench came in. The rows are fixed by the specification's three corners and three levels, and with the column's two rows they make 11 of the 20. The 20 mismatch samples of `trim` take 7.8 rows by themselves, three transients of about 0.7 us each on the 170 devices of the divider, bank, VCO and latch input, which no bench timing removes (`ci_time` in `signoff/pending`).
 
 ## Fresh machine
 
